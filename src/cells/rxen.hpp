@@ -1,0 +1,13 @@
+#pragma once
+
+#include <string>
+
+#include "cells/cell_view.hpp"
+#include "cells/sizes.hpp"
+#include "technology/technology.hpp"
+
+namespace fitswing {
+
+CellView build_rxen(const std::string& name, const CellSizes& sizes, const Technology& tech);
+
+}  // namespace fitswing
