@@ -9,15 +9,15 @@ fitswing_ddcd_4 driving the pi3 line into fitswing_rxen_1
 .param width_m1=2.96u fingers_m1=4 width_m8=4.48u fingers_m8=4 length=0.13u
 
 * HELPERS
-.param width_m2=0.50u length_m2=0.13u
+.param width_m2=0.30u length_m2=0.50u
 .param width_m3=0.50u length_m3=0.13u
-.param width_m4=0.30u length_m4=0.13u
+.param width_m4=0.74u length_m4=0.13u
 .param width_m5=0.80u length_m5=0.13u
 .param width_m6=0.80u length_m6=0.13u
-.param width_m7=0.30u length_m7=0.13u
-.param width_m9=0.50u length_m9=0.13u
+.param width_m7=0.30u length_m7=0.50u
+.param width_m9=0.30u length_m9=0.50u
 .param width_m10=0.50u length_m10=0.13u
-.param width_m11=0.30u length_m11=0.13u
+.param width_m11=1.12u length_m11=0.13u
 .param width_m12=0.50u length_m12=0.13u
 .param width_m13=0.50u length_m13=0.13u
 .param width_m14=0.30u length_m14=0.13u

@@ -26,6 +26,22 @@ Coord gap(const Box& a, const Box& b) {
     return static_cast<Coord>(std::ceil(std::hypot(static_cast<double>(dx), static_cast<double>(dy))));
 }
 
+// Whether the boxes together cover every 5 nm square of the target.
+bool covered(const Box& target, const std::vector<Box>& boxes) {
+    for (Coord y = target.y1; y < target.y2; y += 5)
+        for (Coord x = target.x1; x < target.x2; x += 5) {
+            bool inside = false;
+            for (const auto& b : boxes)
+                if (x >= b.x1 && x + 5 <= b.x2 && y >= b.y1 && y + 5 <= b.y2) {
+                    inside = true;
+                    break;
+                }
+            if (!inside)
+                return false;
+        }
+    return true;
+}
+
 }  // namespace
 
 Router::Router(Cell& cell, const Technology& tech, Box area) : cell_(cell), tech_(tech), area_(area) {
@@ -292,24 +308,29 @@ void Router::fill_notches() {
                     Box extent = a.box.united(b.box);
                     if (face_x && bridge.width() < minimum) {
                         Coord centre = (bridge.x1 + bridge.x2) / 2;
+                        centre -= centre % r.grid;
                         bridge.x1 = std::max(extent.x1, centre - minimum / 2);
                         bridge.x2 = std::min(extent.x2, bridge.x1 + minimum);
                     } else if (!face_x && bridge.height() < minimum) {
                         Coord centre = (bridge.y1 + bridge.y2) / 2;
+                        centre -= centre % r.grid;
                         bridge.y1 = std::max(extent.y1, centre - minimum / 2);
                         bridge.y2 = std::min(extent.y2, bridge.y1 + minimum);
                     }
                     bool clear = true;
-                    bool filled = false;
+                    std::vector<Box> own;
                     for (const auto& other : shapes) {
                         if (other.net != a.net && gap(other.box, bridge) < space) {
                             clear = false;
                             break;
                         }
-                        if (other.net == a.net && other.box.contains(bridge))
-                            filled = true;
+                        if (other.net == a.net && other.box.overlaps(bridge))
+                            own.push_back(other.box);
                     }
-                    if (clear && !filled)
+                    for (const auto& [done, net] : bridges)
+                        if (net == a.net && done.overlaps(bridge))
+                            own.push_back(done);
+                    if (clear && !covered(bridge, own))
                         bridges.push_back({bridge, a.net});
                 }
             for (const auto& [bridge, net] : bridges)

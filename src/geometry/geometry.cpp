@@ -87,6 +87,8 @@ void Cell::translate(Coord dx, Coord dy) {
             pt = {pt.x + dx, pt.y + dy};
     for (auto& l : labels)
         l.position = {l.position.x + dx, l.position.y + dy};
+    for (auto& i : instances)
+        i.origin = {i.origin.x + dx, i.origin.y + dy};
 }
 
 void Cell::merge(const Cell& other) {

@@ -1,0 +1,3 @@
+[fitswing_rxen_1
+family = "rxen"
+drive = 1
