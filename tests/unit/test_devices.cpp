@@ -1,0 +1,145 @@
+#include <stdexcept>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "cells/library.hpp"
+#include "cells/sizes.hpp"
+#include "devices/mos.hpp"
+#include "technology/technology.hpp"
+
+using namespace fitswing;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const Technology& kit() { return technology("ihp-sg13g2"); }
+
+Strip inverter_half(MosType type, Coord width, Coord length = 130) {
+    return {type, width, length, {"A"}, {type == MosType::n ? "VSS" : "VDD", "Y"}};
+}
+
+Column pair(Coord n_width, Coord p_width, const std::string& n_gate, const std::string& p_gate) {
+    Column column;
+    column.n = Strip{MosType::n, n_width, 130, {n_gate}, {"VSS", "Y"}};
+    column.p = Strip{MosType::p, p_width, 130, {p_gate}, {"VDD", "Y"}};
+    column.n_name = "MN";
+    column.p_name = "MP";
+    return column;
+}
+
+CellSizes ddcd_sizes() {
+    CellSizes sizes;
+    sizes.family = "ddcd";
+    sizes.drive = 4;
+    for (const char* name : {"M2", "M3", "M4", "M9", "M10", "M11", "M12", "M13", "M14"})
+        sizes.devices[name] = {500, 130, 1};
+    for (const char* name : {"M5", "M6", "M7"})
+        sizes.devices[name] = {800, 130, 1};
+    sizes.devices["M1"] = {2960, 130, 4};
+    sizes.devices["M8"] = {4480, 130, 4};
+    return sizes;
+}
+
+}  // namespace
+
+TEST_CASE("the contacted gate pitch is 0.51 um at the shortest gate") {
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    REQUIRE(kit().gate_pitch() == 510);
+    REQUIRE(draw.contacted_pitch(130) == 510);
+    REQUIRE(draw.contacted_pitch(500) == 880);
+
+    Strip strip{MosType::n, 740, 130, {"G", "G"}, {"D", "S", "D"}};
+    StripGeometry geometry = draw.strip(strip, 0, 3000, "M1");
+    REQUIRE(geometry.gate_x[1] - geometry.gate_x[0] == 510);
+    REQUIRE(geometry.node_x[1] - geometry.gate_x[0] == 255);
+    REQUIRE(geometry.activ.width() == draw.strip_length(strip));
+}
+
+TEST_CASE("a finger must hold one contact") {
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    REQUIRE_NOTHROW(draw.strip(inverter_half(MosType::n, 300), 0, 3000, "MN"));
+    REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 295), 0, 3000, "MN"),
+                        ContainsSubstring("cannot hold a contact"));
+}
+
+TEST_CASE("a finger must fit its diffusion window") {
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    REQUIRE_NOTHROW(draw.strip(inverter_half(MosType::n, 740), 0, 3000, "MN"));
+    REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 745), 0, 3000, "MN"),
+                        ContainsSubstring("wider than the 740 nm diffusion window"));
+    REQUIRE_NOTHROW(draw.strip(inverter_half(MosType::p, 1120), 0, 0, "MP"));
+    REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::p, 1125), 0, 0, "MP"),
+                        ContainsSubstring("wider than the 1120 nm diffusion window"));
+}
+
+TEST_CASE("a gate shorter than Gat.a is refused") {
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 500, 125), 0, 3000, "MN"),
+                        ContainsSubstring("under Gat.a"));
+}
+
+TEST_CASE("a column with two gate nets needs room for two pads") {
+    // The pads sit 0.22 um beyond their diffusions, and two pads with the Metal1 space between them need
+    // 0.48 um between their centres, so the two fingers may add up to 2.15 - 0.48 = 1.67 um.
+    std::vector<ColumnGeometry> placed;
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    REQUIRE_NOTHROW(place_columns(draw, kit(), {pair(740, 930, "A", "B")}, 300, 0, placed));
+    REQUIRE(placed.front().pads.size() == 2);
+
+    Cell tight{"probe"};
+    RowDrawer draw_tight(tight, kit());
+    REQUIRE_THROWS_WITH(place_columns(draw_tight, kit(), {pair(740, 935, "A", "B")}, 300, 0, placed),
+                        ContainsSubstring("no room for two gate pads"));
+}
+
+TEST_CASE("a shared gate takes one pad") {
+    Cell cell{"probe"};
+    RowDrawer draw(cell, kit());
+    std::vector<ColumnGeometry> placed;
+    place_columns(draw, kit(), {pair(740, 1120, "A", "A")}, 300, 0, placed);
+    REQUIRE(placed.front().pads.size() == 1);
+}
+
+TEST_CASE("the DDCD output pair follows the drive") {
+    Sizes sizes{{"fitswing_ddcd_4", ddcd_sizes()}};
+    REQUIRE_NOTHROW(build_cell("fitswing_ddcd_4", sizes, kit()));
+
+    sizes["fitswing_ddcd_4"].devices["M1"] = {2965, 130, 4};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_ddcd_4", sizes, kit()), ContainsSubstring("drive 4 needs M1"));
+
+    sizes["fitswing_ddcd_4"] = ddcd_sizes();
+    sizes["fitswing_ddcd_4"].devices["M8"] = {4480, 130, 3};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_ddcd_4", sizes, kit()), ContainsSubstring("even number of fingers"));
+}
+
+TEST_CASE("the DDCD schematic is the 14 devices of the plan") {
+    Sizes sizes{{"fitswing_ddcd_4", ddcd_sizes()}};
+    CellView view = build_cell("fitswing_ddcd_4", sizes, kit());
+    REQUIRE(view.schematic.devices.size() == 14);
+    const Device& m2 = view.schematic.device("M2");
+    REQUIRE(m2.drain == "GN");
+    REQUIRE(m2.gate == "XN");
+    REQUIRE(m2.source == "X");
+    const Device& m14 = view.schematic.device("M14");
+    REQUIRE(m14.type == MosType::n);
+    REQUIRE(m14.gate == "X");
+    REQUIRE(view.height == 7560);
+    REQUIRE(view.width % 480 == 0);
+}
+
+TEST_CASE("the receiver's pairs must match") {
+    CellSizes rx;
+    rx.family = "rxen";
+    rx.drive = 1;
+    rx.devices = {{"MNA", {740, 130, 1}}, {"MNEN", {740, 130, 1}}, {"MPA", {880, 130, 1}}, {"MPEN", {880, 130, 1}}};
+    Sizes sizes{{"fitswing_rxen_1", rx}};
+    REQUIRE_NOTHROW(build_cell("fitswing_rxen_1", sizes, kit()));
+    sizes["fitswing_rxen_1"].devices["MPEN"] = {885, 130, 1};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()), ContainsSubstring("each pair needs one width"));
+}

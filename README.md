@@ -42,7 +42,7 @@ The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] 
 
 | step | time |
 |---|---|
-| Debian packages (already present) | STEP_PACKAGES |
-| make: the tool, the cells and their views | STEP_MAKE |
-| make check: unit tests and signoff run | STEP_CHECK |
-| total | STEP_TOTAL |
+| Debian packages (already present) | 1 s |
+| make: the tool, the cells and their views | 12 s |
+| make check: unit tests (1 s) and signoff run (5 s) | 7 s |
+| total | 20 s |

@@ -1,0 +1,27 @@
+# Layout
+
+Every cell is drawn by `fitswing` from its device list, on the sg13g2_stdcell row template: CoreSite (0.48 um by 3.78 um), Metal1 rails 0.44 um wide centred on the horizontal edges, a substrate tie under VSS and a well tie under VDD, the NWell from 1.75 um up over the VDD rail, and a prBoundary (189/4, as the kit's cells use) equal to the LEF size. Rule values live once, in `src/technology/technology.hpp`, each under its name in "SG13G2 Layout Rules" (IHP Open Source, Rev. 0.4).
+
+## Devices
+
+A device is drawn as a diffusion strip of fingers of one width, with the gates at the contacted pitch of Cnt.a and Cnt.f (0.51 um at L = 0.13 um). An NMOS strip sits on the bottom of the kit's NMOS window (0.59 um) and a PMOS strip on the top of the PMOS window (3.18 um), so the gap between them holds the gate pads. Each pad is a contacted 0.30 um square of poly with Metal1 over it, at least 0.14 um from any diffusion (Cnt.e). Where the NMOS and the PMOS of a column share a gate net and a length, one pad and one poly line serve both. Otherwise each has its own pad, and the tool refuses sizes that leave no room for two pads between the diffusions. The fingers of M1 and M8 are joined by a poly bar with the pad beyond it, so the pad makes no notch with the fingers.
+
+Source and drain straps are 0.21 um wide, so that a Via1 can land on any of them, and a strap over a single contact grows away from the pads to meet M1.d. Straps of VSS and VDD run straight to their rail. Facing regions of one net in neighbouring columns are bridged on Metal1.
+
+Different devices do not share diffusion yet, even where their nets would allow it. This is the main reason for the DDCD's area, and the first place to gain it back.
+
+## Wiring
+
+The remaining nets are joined by a maze router on Metal1 and Metal2 with a 20 nm grid. It keeps every rule spacing to other nets (on Metal1 the 0.22 um of M1.e throughout), lands a via only where both metals fit around it, penalises bends, and prefers Metal2 because the straps crowd Metal1. Afterwards, gaps narrower than the spacing rule between two pieces of one net are filled, because they would be notches. If a net cannot be routed, the columns move apart by 0.24 um and the cell is drawn again.
+
+## fitswing_ddcd_4
+
+The DDCD is two rows tall. The lower row holds half of M1, the GN helpers (M2 to M7) and half of M8. The upper row is drawn upright with half of M1, the GP helpers (M9 to M14) and half of M8, and is then mirrored into place, so both outer rails are VSS and the NWell is one region across the middle VDD rail. M1 sits above M1 and M8 above M8, so that GN, GP and X cross the VDD rail on straight Metal2 lines.
+
+| cell | area (um2) | from |
+|---|---|---|
+| fitswing_ddcd_4 | 58.06 | `signoff run signoff/fitswing.toml`, figure fitswing_ddcd_4.area_um2 |
+| fitswing_rxen_1 | 7.26 | the same run, fitswing_rxen_1.area_um2 |
+| sg13g2_buf_8 | 23.59 | the kit's LEF, SIZE 6.24 BY 3.78 |
+
+The same run gives 13.8 fF of extracted wiring capacitance for fitswing_ddcd_4 and 1.4 fF for fitswing_rxen_1 (figures wiring_fF).
