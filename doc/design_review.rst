@@ -68,9 +68,10 @@ The first table holds the findings of the first review of the plan, and the seco
        Splitting every DDCD device between the two halves turns 0.2 um helpers into 0.1 um devices, below the 0.15 um of rule Act.a.
        M1 and M8 in one column need about 0.92 um between the diffusions for gate contacts, where the kit's row leaves 0.73 um.
      - high
-     - The contacted gate pitch is 0.51 um and cell widths are whole sites.
+     - The contacted gate pitch is 0.51 um (at L = 0.13 um) and cell widths are whole sites.
        Only M1 and M8 are split between the halves.
-       Fingers are narrowed or the driver gates are contacted outside the diffusion gap, and no finger is under 0.15 um.
+       Their halves take columns of their own with no diffusion opposite, so that each gate bar and pad has the whole gap between the diffusions.
+       The generator refuses a finger that cannot hold one contact (0.30 um, rules Cnt.a and Cnt.c), which also keeps every finger above Act.a.
      - * signoff drc on ``fitswing_ddcd_4`` now
        * signoff drc on ``fitswing_buf_8`` and ``fitswing_ddcd_8`` once they exist (``plan:cell:fitswing_buf_8``, ``plan:cell:fitswing_ddcd_8``)
    * - 5
