@@ -128,8 +128,9 @@ CellView build_ddcd(const std::string& name, const CellSizes& sizes, const Techn
     const Coord x_left = 300;
     std::string last_error;
     for (Coord spread = 0; spread <= 4 * row.site_width; spread += row.site_width / 2) {
-        Cell bottom{name};
-        Cell top{name};
+        Cell bottom;
+        Cell top;
+        bottom.name = top.name = name;
         RowDrawer draw_bottom(bottom, tech);
         RowDrawer draw_top(top, tech);
         std::vector<ColumnGeometry> placed;
@@ -140,7 +141,8 @@ CellView build_ddcd(const std::string& name, const CellSizes& sizes, const Techn
         draw_top.row_template(width);
         top.mirror_y(row.row_height);
 
-        Cell cell{name};
+        Cell cell;
+        cell.name = name;
         cell.merge(bottom);
         cell.merge(top);
         Coord margin = 260;

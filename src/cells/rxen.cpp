@@ -60,13 +60,11 @@ CellView build_rxen(const std::string& name, const CellSizes& sizes, const Techn
     // GATES
     // The EN pad sits left of its gate and the A pad right of its gate, leaving the middle for Y.
     Coord jog = 180;
-    Box en_pad = draw.gate_pad(n, 0, length, n.gate_x[0] - jog, pad_y, "EN");
-    Box a_pad = draw.gate_pad(n, 1, length, n.gate_x[1] + jog, pad_y, "A");
+    draw.gate_pad(n, 0, length, n.gate_x[0] - jog, pad_y, "EN");
+    draw.gate_pad(n, 1, length, n.gate_x[1] + jog, pad_y, "A");
     for (std::size_t i = 0; i < 2; ++i)
         draw.poly({n.gate_x[i] - length / 2, n.activ.y2, n.gate_x[i] + length / 2, p.activ.y1},
                   nstrip.gates[i]);
-    (void)en_pad;
-    (void)a_pad;
 
     // OUTPUT
     const Box& y_p = p.node_metal[1];

@@ -100,7 +100,6 @@ Box RowDrawer::gate_pad(const StripGeometry& geometry, std::size_t gate, Coord l
                         const std::string& net) {
     const Rules& r = tech_.rules;
     Coord gx = geometry.gate_x.at(gate);
-    Box pad = Box::centred(x, y, pad_size, pad_size);
 
     // Poly from the gate to the pad's height, then across to the pad.
     Coord from = y > geometry.activ.y2 ? geometry.activ.y2 : geometry.activ.y1;

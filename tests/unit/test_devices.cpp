@@ -44,7 +44,7 @@ CellSizes ddcd_sizes() {
 }  // namespace
 
 TEST_CASE("the contacted gate pitch is 0.51 um at the shortest gate") {
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     REQUIRE(kit().gate_pitch() == 510);
     REQUIRE(draw.contacted_pitch(130) == 510);
@@ -58,7 +58,7 @@ TEST_CASE("the contacted gate pitch is 0.51 um at the shortest gate") {
 }
 
 TEST_CASE("a finger must hold one contact") {
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     REQUIRE_NOTHROW(draw.strip(inverter_half(MosType::n, 300), 0, 3000, "MN"));
     REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 295), 0, 3000, "MN"),
@@ -66,7 +66,7 @@ TEST_CASE("a finger must hold one contact") {
 }
 
 TEST_CASE("a finger must fit its diffusion window") {
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     REQUIRE_NOTHROW(draw.strip(inverter_half(MosType::n, 740), 0, 3000, "MN"));
     REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 745), 0, 3000, "MN"),
@@ -77,7 +77,7 @@ TEST_CASE("a finger must fit its diffusion window") {
 }
 
 TEST_CASE("a gate shorter than Gat.a is refused") {
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     REQUIRE_THROWS_WITH(draw.strip(inverter_half(MosType::n, 500, 125), 0, 3000, "MN"),
                         ContainsSubstring("under Gat.a"));
@@ -87,19 +87,19 @@ TEST_CASE("a column with two gate nets needs room for two pads") {
     // The pads sit 0.22 um beyond their diffusions, and two pads with the Metal1 space between them need
     // 0.48 um between their centres, so the two fingers may add up to 2.15 - 0.48 = 1.67 um.
     std::vector<ColumnGeometry> placed;
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     REQUIRE_NOTHROW(place_columns(draw, kit(), {pair(740, 930, "A", "B")}, 300, 0, placed));
     REQUIRE(placed.front().pads.size() == 2);
 
-    Cell tight{"probe"};
+    Cell tight;
     RowDrawer draw_tight(tight, kit());
     REQUIRE_THROWS_WITH(place_columns(draw_tight, kit(), {pair(740, 935, "A", "B")}, 300, 0, placed),
                         ContainsSubstring("no room for two gate pads"));
 }
 
 TEST_CASE("a shared gate takes one pad") {
-    Cell cell{"probe"};
+    Cell cell;
     RowDrawer draw(cell, kit());
     std::vector<ColumnGeometry> placed;
     place_columns(draw, kit(), {pair(740, 1120, "A", "A")}, 300, 0, placed);
