@@ -131,36 +131,7 @@ Box RowDrawer::gate_bar(const StripGeometry& geometry, Coord length, Coord y, co
 }
 
 void RowDrawer::metal1(const Box& box, const std::string& net) { cell_.add(tech_.layers.metal1, box, net); }
-void RowDrawer::metal2(const Box& box, const std::string& net) { cell_.add(tech_.layers.metal2, box, net); }
 void RowDrawer::poly(const Box& box, const std::string& net) { cell_.add(tech_.layers.gatpoly, box, net); }
-
-void RowDrawer::via1(Coord x, Coord y, const std::string& net) {
-    cell_.add(tech_.layers.via1, Box::centred(x, y, tech_.rules.via1_size, tech_.rules.via1_size), net);
-}
-
-void RowDrawer::metal2_wire(Point from, Point to, const std::string& net) {
-    const Rules& r = tech_.rules;
-    if (from.x != to.x && from.y != to.y)
-        throw std::invalid_argument("a Metal2 wire must be horizontal or vertical");
-    Coord half = r.metal2_width / 2;
-    Coord cap = r.via1_size / 2 + r.metal2_endcap_via1;
-    Box box = from.y == to.y
-                  ? Box{std::min(from.x, to.x) - cap, from.y - half, std::max(from.x, to.x) + cap, from.y + half}
-                  : Box{from.x - half, std::min(from.y, to.y) - cap, from.x + half, std::max(from.y, to.y) + cap};
-    metal2(box, net);
-}
-
-void RowDrawer::metal1_wire(Point from, Point to, const std::string& net) {
-    const Rules& r = tech_.rules;
-    if (from.x != to.x && from.y != to.y)
-        throw std::invalid_argument("a Metal1 wire must be horizontal or vertical");
-    Coord half = strap_width / 2;
-    Coord cap = r.via1_size / 2 + r.metal1_endcap_via1;
-    Box box = from.y == to.y
-                  ? Box{std::min(from.x, to.x) - cap, from.y - half, std::max(from.x, to.x) + cap, from.y + half}
-                  : Box{from.x - half, std::min(from.y, to.y) - cap, from.x + half, std::max(from.y, to.y) + cap};
-    metal1(box, net);
-}
 
 void RowDrawer::row_template(Coord width) {
     const Rules& r = tech_.rules;

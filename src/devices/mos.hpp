@@ -51,15 +51,7 @@ public:
     Box gate_bar(const StripGeometry& geometry, Coord length, Coord y, const std::string& net);
 
     void metal1(const Box& box, const std::string& net);
-    void metal2(const Box& box, const std::string& net);
     void poly(const Box& box, const std::string& net);
-    // A Via1 cut centred at (x, y); the caller draws the metal around it.
-    void via1(Coord x, Coord y, const std::string& net);
-    // A Metal2 wire of minimum width between two via centres on one horizontal or vertical line, with the
-    // end caps that Mn.c1 asks for.
-    void metal2_wire(Point from, Point to, const std::string& net);
-    // A Metal1 wire likewise, 210 nm wide so that a Via1 fits on it.
-    void metal1_wire(Point from, Point to, const std::string& net);
 
     // Rails, ties, well and implants of one row of the given width.
     void row_template(Coord width);
