@@ -1,9 +1,11 @@
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include <CLI/CLI.hpp>
@@ -11,6 +13,7 @@
 
 #include "cells/library.hpp"
 #include "cells/sizes.hpp"
+#include "simulation/runner.hpp"
 #include "technology/technology.hpp"
 #include "writers/gds.hpp"
 #include "writers/lef.hpp"
@@ -29,6 +32,18 @@ struct Options {
     std::string out = "build";
     bool shapes = false;
     std::vector<std::string> cells;
+};
+
+struct SimOptions {
+    std::vector<std::string> decks;
+    std::string corner = "typ_1p20V_25C";
+    double vdd = 0.0;          // V, taken when given
+    double temperature = 0.0;  // C, taken when given
+    std::vector<std::string> settings;
+    std::vector<std::string> netlists;
+    std::string post;
+    int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    std::string out = "build/sim";
 };
 
 std::vector<std::string> chosen_cells(const std::vector<std::string>& asked) {
@@ -89,6 +104,49 @@ int print_netlist(const Options& options) {
     return 0;
 }
 
+std::map<std::string, std::string> parameters(const std::vector<std::string>& settings) {
+    std::map<std::string, std::string> result;
+    for (const auto& setting : settings) {
+        auto equals = setting.find('=');
+        if (equals == std::string::npos || equals == 0)
+            throw std::invalid_argument("--set " + setting + ": expected NAME=VALUE");
+        std::string name = setting.substr(0, equals);
+        if (result.count(name) != 0)
+            throw std::invalid_argument("--set " + name + " is given twice");
+        result[name] = setting.substr(equals + 1);
+    }
+    return result;
+}
+
+int simulate(const SimOptions& options, bool vdd_given, bool temperature_given) {
+    Corner corner = named_corner(options.corner);
+    if (vdd_given)
+        corner.vdd = options.vdd;
+    if (temperature_given)
+        corner.temperature = options.temperature;
+
+    std::map<std::string, std::string> settings = parameters(options.settings);
+    std::vector<RunRequest> requests;
+    for (const auto& deck : options.decks) {
+        RunRequest request;
+        request.deck = deck;
+        request.corner = corner;
+        request.parameters = settings;
+        request.netlists.assign(options.netlists.begin(), options.netlists.end());
+        request.post = options.post;
+        requests.push_back(request);
+    }
+    for (const auto& request : requests)
+        check_request(request);
+    RunPlaces places = run_places();
+
+    auto results = run_all(requests, options.out, options.jobs, places);
+    for (std::size_t i = 0; i < results.size(); ++i)
+        for (const auto& [name, value] : results[i].figures)
+            std::cout << fmt::format("{}: {} = {}\n", options.decks[i], name, value);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -110,6 +168,20 @@ int main(int argc, char** argv) {
     auto* netlist = app.add_subcommand("netlist", "print the schematic netlists");
     add_common(netlist);
 
+    SimOptions sim_options;
+    auto* sim = app.add_subcommand("sim", "run ngspice decks at a corner and print their figures");
+    sim->add_option("decks", sim_options.decks, "ngspice decks")->required();
+    sim->add_option("--corner", sim_options.corner,
+                    "tt, ss, ff, typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C or slow_1p08V_m40C")
+        ->capture_default_str();
+    auto* vdd = sim->add_option("--vdd", sim_options.vdd, "supply (V), in place of the corner's");
+    auto* temperature = sim->add_option("--temp", sim_options.temperature, "temperature (C), in place of the corner's");
+    sim->add_option("--set", sim_options.settings, "a .param of the deck, NAME=VALUE")->allow_extra_args(false);
+    sim->add_option("--netlist", sim_options.netlists, "a netlist to include")->allow_extra_args(false);
+    sim->add_option("--post", sim_options.post, "shell command after each run; it prints more figures");
+    sim->add_option("--jobs", sim_options.jobs, "runs at a time")->capture_default_str();
+    sim->add_option("--out", sim_options.out, "folder of the runs")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -122,6 +194,8 @@ int main(int argc, char** argv) {
             return build(options);
         if (netlist->parsed())
             return print_netlist(options);
+        if (sim->parsed())
+            return simulate(sim_options, vdd->count() > 0, temperature->count() > 0);
     } catch (const std::exception& error) {
         std::cerr << "fitswing: error: " << error.what() << "\n";
         return 1;

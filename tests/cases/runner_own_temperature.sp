@@ -1,0 +1,15 @@
+A good RC transient with a temperature of its own, which would win over the corner's
+
+.temp 25
+
+vin in 0 pwl(0 0 1n 0 1.001n {vdd})
+r1 in out 1k
+c1 out 0 1p
+
+.control
+tran 10p 10n
+meas tran settled find v(out) at=10n
+echo "complete = 1"
+.endc
+
+.end
