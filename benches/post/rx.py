@@ -1,0 +1,74 @@
+"""Figures of the receiver bench (benches/rx.sp) from the raw file that it writes."""
+
+import math
+import os
+import sys
+
+import rawfile
+import transfer
+from waves import MeasureError, vector
+
+DC_FILE = "rx_dc.raw"
+IDLE_SUPPLIES = ("i(vidle_low)", "i(vidle_half)", "i(vidle_high)")
+
+
+def first(table, name):
+    value = vector(table, name, DC_FILE)[0]
+    if not math.isfinite(value):
+        raise MeasureError(f"{DC_FILE}: {name} is not finite")
+    return value
+
+
+def worst_magnitude(currents):
+    """The largest magnitude of a list of supply currents."""
+    if not currents:
+        raise MeasureError("no supply current to take the worst of")
+    return max(abs(current) for current in currents)
+
+
+# FIGURES
+
+def rx_figures(dc):
+    figures = {}
+    vdd = first(dc, "v(vdd)")
+    sweep = vector(dc, "v(sweep)", DC_FILE)
+    if abs(sweep[-1] - vdd) > 1e-6:
+        raise MeasureError(f"{DC_FILE}: the sweep ends at {sweep[-1]:g} V, not at {vdd:g} V")
+    half = first(dc, "v(half)")
+    if abs(half - vdd / 2) > 1e-6:
+        raise MeasureError(f"{DC_FILE}: the half-supply input is at {half:g} V, not at {vdd / 2:g} V")
+
+    # ENABLED
+    vil, vih = transfer.unity_gain_points(sweep, vector(dc, "v(ysweep)", DC_FILE))
+    trip = first(dc, "v(trip)")
+    if not 0 < trip < vdd:
+        raise MeasureError(f"{DC_FILE}: the trip point {trip:g} V lies outside the supply")
+    figures["trip_v"] = trip
+    figures["vil_v"] = vil
+    figures["vih_v"] = vih
+    figures["crowbar_ua"] = abs(first(dc, "i(vtrip)")) * 1e6
+
+    # DISABLED
+    figures["idle_ua"] = worst_magnitude([first(dc, name) for name in IDLE_SUPPLIES]) * 1e6
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        print("rx.py: give the run folder in SIGNOFF_DIR or as the argument", file=sys.stderr)
+        return 2
+    try:
+        dc = rawfile.read(os.path.join(folder, DC_FILE))
+        figures = rx_figures(dc)
+    except (rawfile.RawError, MeasureError, ValueError) as error:
+        print(f"rx.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("complete = 1")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+fitswing_rxen_1 trip point, transfer curve, idle and crowbar currents
+
+* SUPPLIES
+* Each measured copy has a supply of its own, so that its current can be read apart.
+vss vss 0 0
+vdd vdd 0 {vdd}
+vtrip vtrip 0 {vdd}
+vidle_low vidle_low 0 {vdd}
+vidle_half vidle_half 0 {vdd}
+vidle_high vidle_high 0 {vdd}
+
+* INPUTS
+ven en 0 {vdd}
+voff off 0 0
+vhalf half 0 {vdd/2}
+vsweep sweep 0 0
+
+* ENABLED COPIES
+* Trip point: input tied to output. Transfer curve: input swept from 0 to vdd.
+xtrip trip en trip vtrip vss fitswing_rxen_1
+xsweep sweep en ysweep vdd vss fitswing_rxen_1
+
+* DISABLED COPIES
+* A low-swing line can rest anywhere, so the idle current is read with A low, at half supply and high.
+xidle_low vss off idle_low vidle_low vss fitswing_rxen_1
+xidle_half half off idle_half vidle_half vss fitswing_rxen_1
+xidle_high vdd off idle_high vidle_high vss fitswing_rxen_1
+
+.control
+set filetype=binary
+let supply = @vdd[dc]
+dc vsweep 0 $&supply 1m
+write rx_dc.raw v(sweep) v(ysweep) v(trip) v(half) v(vdd) i(vtrip) i(vidle_low) i(vidle_half) i(vidle_high)
+.endc
+
+.end
