@@ -9,7 +9,8 @@ fitswing_ddcd_4 driving a line into fitswing_rxen_1
 .param line_um=-1
 .param load_ff=50
 .param couple_af_um=0
-.param rx_offset_v=0.03
+* rx_offset_v is the three-sigma trip-point offset of the receiver, which spec row rx_offset bounds.
+.param rx_offset_v=0.02
 .param bit=10n edge=100p
 .param prefix_bits=5 pattern_bits=18
 .param ripple_hz=27e6

@@ -163,10 +163,11 @@ def link_figures(dc, tran, line):
     neighbour_down = neighbour.crossings(half, False)
     if len(neighbour_up) != 1 or len(neighbour_down) != 1:
         raise MeasureError("v(agg): expected one rising and one falling edge")
-    crosstalk_low = max(victim.at(time) - far.at(time) for time in
-                        _times(far, neighbour_up[0], neighbour_up[0] + 2 * bit))
-    crosstalk_high = max(far.at(time) - victim.at(time) for time in
-                         _times(far, neighbour_down[0], neighbour_down[0] + 2 * bit))
+    # A victim that the neighbours push the other way gains no margin, so the terms start at zero.
+    crosstalk_low = max([0.0] + [victim.at(time) - far.at(time) for time in
+                                 _times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
+    crosstalk_high = max([0.0] + [far.at(time) - victim.at(time) for time in
+                                  _times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
     if data.at(neighbour_up[0]) > half or data.at(neighbour_down[0]) < half:
         raise MeasureError("the neighbours must rise during a 0 run and fall during a 1 run")
     run_low = far.at(stop)

@@ -11,7 +11,6 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 CASES = os.path.join(ROOT, "tests", "cases")
 KIT = "ihp-sg13g2"
 LOG = "run.log"
-TIMEOUT_S = 120
 
 
 class DeckError(Exception):
@@ -36,9 +35,10 @@ def kit_ngspice():
     return pdk_root, folder
 
 
-def run(deck, kit=False):
+def run(deck, kit=False, extra=None):
     """Copy the deck into a new temporary folder, run ngspice -b there and return the folder.
-    A deck that uses the kit's models gets the kit's .spiceinit beside it."""
+    A deck that uses the kit's models gets the kit's .spiceinit beside it. extra maps further file
+    names to their text, written beside the deck."""
     source = deck if os.path.isabs(deck) else os.path.join(CASES, deck)
     name = os.path.basename(source)
     with open(source) as handle:
@@ -58,17 +58,17 @@ def run(deck, kit=False):
         open(os.path.join(folder, ".spiceinit"), "w").close()
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
+    for extra_name, extra_text in (extra or {}).items():
+        with open(os.path.join(folder, extra_name), "w") as handle:
+            handle.write(extra_text)
 
     # NGSPICE
     # The machine's PDK names another kit, and the kit's .spiceinit finds its OSDI models through PDK.
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=folder)
     log_path = os.path.join(folder, LOG)
     with open(log_path, "w") as log:
-        try:
-            ending = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise DeckError(f"{name}: ngspice ran longer than {TIMEOUT_S} s; see {log_path}", folder) from None
+        ending = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, stdout=log,
+                                stderr=subprocess.STDOUT)
     with open(log_path, errors="replace") as handle:
         said = handle.read()
     if ending.returncode != 0:

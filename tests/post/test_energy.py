@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import subprocess
 import sys
 import unittest
 
@@ -107,6 +108,62 @@ class Receiver(unittest.TestCase):
         expected = -self.operating_current * VDD * (time[-1] - time[0])
         measured = supply_energy(self.table, "v(vrx)", "i(vrx)")
         self.assertTrue(within(measured, expected), f"{measured:.4g} J against {expected:.4g} J")
+
+
+# DDCD LINK
+
+SECOND_READINGS = """
+meas tran peak_sim_a min i(vdrv1) from=50n to=410n
+meas tran charge_sim_c integ i(vdrv1) from=230n to=410n
+"""
+
+
+class DriverLink(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        with open(os.path.join(ROOT, "benches", "link.sp")) as handle:
+            lines = handle.read().split("\n")[1:]
+        body = "\n".join(line for line in lines if line.strip().lower() != ".end")
+        if ".endc" not in body:
+            raise AssertionError("benches/link.sp has no control block")
+        body = body.replace(".endc", SECOND_READINGS + ".endc")
+        cls.folder = run_deck.run("link_tt.sp", kit=True, extra={"bench.sp": body})
+        cls.log = run_deck.log_text(cls.folder)
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "link.py"), cls.folder],
+                              capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=""))
+        if done.returncode != 0:
+            raise AssertionError(f"link.py failed: {done.stderr}")
+        cls.figures = {}
+        for line in done.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            cls.figures[name] = float(value)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def reading(self, name):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", self.log, re.MULTILINE)
+        self.assertIsNotNone(found, f"ngspice printed no {name}")
+        return float(found.group(1))
+
+    # Listed miss (signoff/pending, tests:ddcd_equation_1): equation 1 counts the line alone, while
+    # the driver also charges its own gates, GN and GP of M1 and M8 above all.
+    @unittest.expectedFailure
+    def test_driver_energy_against_equation_1(self):
+        measured = self.figures["energy_driver_bit_pj"]
+        expected = self.figures["eq1_bit_pj"]
+        self.assertTrue(within(measured, expected), f"{measured:.4g} pJ against {expected:.4g} pJ")
+
+    def test_peak_current_against_ngspice(self):
+        self.assertAlmostEqual(self.figures["peak_vdd_ma"], -self.reading("peak_sim_a") * 1e3,
+                               delta=0.01 * self.figures["peak_vdd_ma"])
+
+    def test_driver_energy_against_ngspice(self):
+        # The measured cycle is the second 18-bit pattern, 230 ns to 410 ns.
+        expected = -VDD * self.reading("charge_sim_c") / 18 * 1e12
+        self.assertTrue(within(self.figures["energy_driver_bit_pj"], expected, 0.01),
+                        f"{self.figures['energy_driver_bit_pj']:.4g} pJ against {expected:.4g} pJ")
 
 
 if __name__ == "__main__":

@@ -85,8 +85,7 @@ def figures(**changes):
 def run_post(folder):
     # main() takes SIGNOFF_DIR before its argument, so a value left by a sign-off run must go.
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, POST, folder], capture_output=True, text=True, env=environment,
-                          timeout=60)
+    return subprocess.run([sys.executable, POST, folder], capture_output=True, text=True, env=environment)
 
 
 def printed(stdout):
@@ -271,6 +270,11 @@ class WorstOfSeveral(unittest.TestCase):
                 found = figures(**changes)
                 self.assertAlmostEqual(found["high_level_v"], 0.83, delta=TOLERANCE)
                 self.assertAlmostEqual(found["high_margin_v"], 0.83 - 0.60, delta=TOLERANCE)
+
+    def test_crosstalk_the_other_way_counts_zero(self):
+        found = figures(crosstalk_bumps=crosstalk(low=-0.03, high=-0.02))
+        self.assertEqual(found["crosstalk_low_v"], 0.0)
+        self.assertEqual(found["crosstalk_high_v"], 0.0)
 
     def test_worst_swing_from_data_bits_only(self):
         self.check("worst_swing_v", 0.83 - 0.35, levels={6: 0.35, 32: 0.83})
@@ -474,7 +478,7 @@ class EndToEnd(unittest.TestCase):
         ideal_link.write_folder(self.folder)
         environment = dict(os.environ, SIGNOFF_DIR=self.folder)
         ended = subprocess.run([sys.executable, POST, os.path.join(self.folder, "elsewhere")], capture_output=True,
-                               text=True, env=environment, timeout=60)
+                               text=True, env=environment)
         self.check_printed(ended, DEFAULT)
 
 

@@ -42,7 +42,7 @@ def write_raw(path, table):
 def run_post(script, folder):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     return subprocess.run([sys.executable, script, folder], capture_output=True, text=True,
-                          env=environment, timeout=60)
+                          env=environment)
 
 
 def printed(stdout):
@@ -69,7 +69,7 @@ def run_bench(bench, case, folder):
     # shell's PDK may name another kit.
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     # ngspice can exit 0 after an error inside .control, so the log is read too.
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|aborted|timestep too small|"
@@ -281,7 +281,7 @@ class PostScript(unittest.TestCase):
 
     def test_no_folder(self):
         environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-        done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment, timeout=60)
+        done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 

@@ -13,6 +13,22 @@ The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The oth
 
 `fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. The device sizes in `cells/sizes.toml` are start values from the schematic-level decks in `benches/start/`, not yet sized on extracted netlists. The layout style is described in `doc/layout.md`.
 
+## Line ranges and routing
+
+A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends on the line. Each drive therefore states two ranges of minimum-width Metal4 line (0.631 ohm/um, 0.166 fF/um, with 50 fF at the far end). Every functional spec row holds over the working range, and the swing rows hold too over the low-swing range. On a line shorter than the low-swing range the DDCD still works, with a near-full swing and no energy saved.
+
+| cell | working range | low-swing range | from |
+|---|---|---|---|
+| fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm | `signoff sim signoff/fitswing.toml link --at line_um=...` at the start sizes, summarised by `python3 benches/ranges.py` (`doc/link.md`) |
+
+The long end of the working range is set by the first bit after idle at ss, 1.08 V, -40 C, and the short end of the low-swing range by the swing at ff, 1.32 V, 125 C. Both are on the 0.25 mm grid of the scan.
+
+A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 131 mV at 2 um spacing and by 71 mV at 4 um, more than the noise margins hold (`doc/link.md`, "Low-swing routing rule").
+
+## Specification rows
+
+The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. Every row holds at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches, the noise budget of equation 3 and the results at the start sizes. The start sizes miss the noise margins and the SNR on the pi3 line and at the long end of the working range, and lose the first bit after idle on the pi3 line at ss, -40 C. These misses stand in `signoff/pending` with their values until the sizing loop closes them.
+
 ## Building
 
 Two commands, from the repository's root:
@@ -24,12 +40,12 @@ Two commands, from the repository's root:
 
 `make views` copies the freshly built LEF, schematics and Verilog models over the committed ones in `lef/`, `cells/` and `verilog/`. Signoff's rebuilt check fails while they differ.
 
-The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the views, and `fitswing netlist CELL` prints a schematic. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing sizes file or a garbled one stops the tool with a message before it writes anything.
+The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the views, and `fitswing netlist CELL` prints a schematic. `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing sizes file or a garbled one stops the tool with a message before it writes anything.
 
 ## What the project needs
 
-- Debian packages: cmake, g++, make, catch2, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev. `.ci/run` installs them.
-- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic, netgen, KLayout and ngspice, and `$PYTHON_EXE` pointing at a Python with the `klayout` module (the GDS read-back test uses it).
+- Debian packages: cmake, g++, make, catch2, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev, python3. `.ci/run` installs them. The post-processing of the benches uses Python's standard library alone.
+- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic, netgen, KLayout and ngspice, and `$PYTHON_EXE` pointing at a Python with the `klayout` module (the GDS read-back test and the coupling bench use it).
 - `signoff`, the sign-off command of this machine. `make check` runs it, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing check is on the pending list, so the library is not yet signed off.
 
 ## Open items
