@@ -2,7 +2,8 @@ Design review
 =============
 
 Each row gives a failing case of the fitswing plan, with its severity, its fix and the signoff check or ``signoff/pending`` row that covers it.
-The first table holds the findings of the first review of the plan, and the second holds cases found by reading the plan, with nothing simulated, whose fixes state what each part must do once it is built.
+The first table holds the findings of the first review of the plan.
+The second holds the second review (rows 12 to 23), after the first two cells landed: cases of a second reading of the plan, measurements of the landed cells and the findings of a reviewer who ran the extracted cells in ngspice.
 
 .. list-table:: First review of the plan
    :header-rows: 1
@@ -22,11 +23,9 @@ The first table holds the findings of the first review of the plan, and the seco
      - high
      - The link bench measures the trip point (a receiver copy with A tied to Y), VIL and VIH in the same run and prints the margins against them.
        Levels and the swing are written as fractions of VDD.
-     - * ``plan:bench:link``
-       * ``plan:spec:low_margin``
-       * ``plan:spec:high_margin``
-       * ``plan:spec:swing``
-       * ``plan:fault:rxen_trip_high`` (trip point raised by about 80 mV must fail the high margin)
+     - * ``benches/link.sp`` (trip point, VIL and VIH in the same run) and its cases in ``tests/post/test_link.py``, each just past its bound
+       * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner, and their pending rows ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:high_noise_margin``
+       * fault ``rxen_trip_high`` (trip point raised 47 mV at tt must fail the high noise margin), pending as ``fitswing:faults:rxen_trip_high``
        * ``plan:liberty:slow_1p08V_125C``
    * - 2
      - **The DDCD has no static level.**
@@ -41,9 +40,8 @@ The first table holds the findings of the first review of the plan, and the seco
        The level-guard keeper is the first item of later work.
      - * ``plan:characterise:start_state`` (10 ns and DC starts differ by more than 5 %)
        * ``plan:liberty:typ_1p20V_25C`` and ``plan:liberty:slow_1p08V_125C`` (signoff arcs of every DDCD)
-       * ``plan:spec:idle_delay``
-       * ``plan:spec:low_margin``
-       * ``plan:spec:high_margin``
+       * spec row ``idle_delay``, pending as ``fitswing:spec:idle_delay``
+       * the idle levels in ``low_margin_v`` and ``high_margin_v`` of the link bench
        * ``plan:sizing:loop``
    * - 3
      - **The noise budget is below 1.**
@@ -55,11 +53,8 @@ The first table holds the findings of the first review of the plan, and the seco
      - The link bench prints the SNR of equation 4 with measured terms, and full-swing crosstalk is counted with VDD.
        Binding rows hold the SNR at 1 or more and both margins at V_IN or more at every corner, and the sizing loop takes both as constraints.
        A row that cannot be met is listed in ``signoff/pending`` with its value.
-     - * ``plan:noise:table5`` (reproduces the SNR values 1.87, 1.19, 1.61 and 0.90 of Table 5, section 4 of the same paper)
-       * ``plan:bench:link``
-       * ``plan:spec:snr``
-       * ``plan:spec:low_margin``
-       * ``plan:spec:high_margin``
+     - * ``tests/post/test_noise.py`` (Table 5, section 4 of the same paper: 1.87, 1.19 and 1.61, while the printed terms of column 4 give 0.91, a listed miss ``tests:table5_column4``)
+       * spec rows ``snr``, ``low_noise_margin`` and ``high_noise_margin``, pending with their values
        * ``plan:sizing:loop``
    * - 4
      - **Gates on the 0.48 um site grid break Cnt.f.**
@@ -103,7 +98,7 @@ The first table holds the findings of the first review of the plan, and the seco
      - The runner sets PDK=ihp-sg13g2 and voids a run whose log reports an abort, a too-small timestep or an error.
        Every deck prints a completion figure that the parser requires.
        Bench options are chosen to converge at every corner and temperature.
-     - * ``plan:runner:abort`` (a deck in ``tests/cases/`` that aborts part-way must make the runner fail)
+     - * ``tests/runner_cases.sh``: ``tests/cases/runner_abort.sp`` aborts part-way and exits 0, and the runner voids it, as it does a garbled or missing figure
    * - 8
      - **Energy figures are wrong in both directions.**
        The plan's trial gave 2.01 pJ per cycle for the buffer, below C x VDD\ :sup:`2` = 2.45 pJ, because its window did not hold whole settled cycles.
@@ -112,7 +107,9 @@ The first table holds the findings of the first review of the plan, and the seco
      - medium
      - Energy is taken from all supplies over whole cycles of the data pattern and used in the sizing objective.
        The driver-only figure is reported beside it.
-     - * ``plan:energy:hand_checks`` (within 5 % of the buffer against C x VDD x dV of each node, the DDCD against equation 1 and the receiver against its DC current, with cases just past 5 % in both directions)
+     - * ``tests/post/test_energy.py``: a passive line against C x VDD x dV and the receiver against its DC current, each within 5 % with cases just past 5 % both ways
+       * the DDCD against equation 1, 14 % over at tt, a listed miss ``tests:ddcd_equation_1``
+       * the buffer, with ``plan:cell:fitswing_buf_4``
    * - 9
      - **The receiver's input in every DDCD load breaks small-load arcs.**
        At 1 fF the DDCD arc is 118.6 ps bare and 128.3 ps with a receiver input attached, 8.2 % and more than 2 ps apart.
@@ -131,8 +128,8 @@ The first table holds the findings of the first review of the plan, and the seco
      - medium
      - A row of its own, ``link.low_floor_frac``, holds the far-end low over the data pattern divided by VDD above a stated floor.
        The fault lowers this figure by a factor of about ten.
-     - * ``plan:fault:ddcd_without_m2`` (must fail ``spec:low_floor``)
-       * ``plan:spec:low_floor``
+     - * fault ``ddcd_without_m2``, caught by ``spec:low_floor`` (the floor falls to about 0 at every corner)
+       * spec row ``low_floor``
    * - 11
      - **The CI time budget has little room on two cores.**
        This is not a shown fault.
@@ -143,7 +140,7 @@ The first table holds the findings of the first review of the plan, and the seco
        The measured time of each CI step is recorded at every landing.
      - * ``plan:ci:step_times`` (until every step exists)
 
-.. list-table:: Second set, found by reading the plan
+.. list-table:: Second review: line range, noise margins, hold and the shipped Liberty
    :header-rows: 1
    :widths: 4 40 7 29 20
 
@@ -152,39 +149,95 @@ The first table holds the findings of the first review of the plan, and the seco
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - 12
      - **Hold checks use the slow after-idle delay.**
-       In the plan's own runs (drive 4, tt) the delay from A to the receiver output is 2.6 ns after 10 ns low and 7.2 ns after a long idle.
-       Every Liberty corner starts from the DC operating point, so STA uses the slow delay for hold as well as for setup.
-       With the capture clock 4 ns after launch, STA sees the new data at 7.2 ns and reports 3.2 ns of hold slack, while a busy line delivers it at 2.6 ns, 1.4 ns before the capture edge.
+       Drive 4 at tt takes 2.6 ns from A to the receiver output after 10 ns low and 7.2 ns after a long idle.
+       With Liberty only from the DC state, a capture edge 4 ns after launch shows 3.2 ns of hold slack in STA, while a busy line delivers new data 1.4 ns before the edge.
      - high
-     - The Liberty must have views for early (hold) paths characterised from the fastest active-line state, beside the DC-start views used for setup.
-       The link bench must print the least link delay, and the early path must be compared with it.
-     - * ``plan:review:hold_views``
-   * - 2
-     - **The margin and SNR rows can both pass while crosstalk flips the receiver.**
-       The margin rows ask only for V_IN, crosstalk enters only V_N, and the SNR assumes a centred trip point.
-       At the slow corner, take a trip point of 0.53 V, far-end levels of 0.47 V and 0.77 V, V_IN of 0.05 V and 0.09 V of crosstalk.
-       The SNR is 0.15/0.14 = 1.07 and the low margin is 0.06 V against 0.05 V, so both rows pass.
-       A rising full-swing neighbour and the other noise terms still lift the low level by 0.14 V to 0.61 V, 0.08 V above the trip point.
+     - Early libraries ``fitswing_ls_CORNER_early.lib`` from the fastest state, for ``read_liberty -min``.
+       The link bench prints ``delay_least_ns``.
+     - * ``delay_least_ns`` of ``benches/link.sp``, with its cases in ``tests/post/test_link.py``
+       * ``plan:review:hold_views`` (the early libraries and the OpenSTA lane test)
+   * - 13
+     - **Margin rows against V_IN alone pass while crosstalk flips the receiver.**
+       At the slow corner with the trip point at 0.53 V, far-end levels of 0.47 V and 0.77 V, 0.05 V of V_IN and 0.09 V of full-swing crosstalk, the SNR is 1.07 and the low margin 0.06 V, both passing.
+       A rising neighbour still lifts the low level 0.08 V past the trip point.
      - high
-     - Both margin rows must require at least the full V_N, including full-swing crosstalk, taken at the same corner and temperature as the margin.
-     - * ``plan:review:margin_full_noise``
-   * - 3
-     - **The shipped Liberty lets tools use a DDCD as an ordinary buffer.**
-       DONT_USE_CELLS is set only in the project's own block configuration.
-       In a user's flow the resizer could buffer a normal net with a DDCD, whose low level is about 0.48 V at tt after 10 ns.
-       This gives crowbar current in the kit's gates and wrong timing for them.
+     - ``low_noise_margin_v`` and ``high_noise_margin_v`` measure each level against VIL or VIH less every other term of V_N, crosstalk included, and are bounded at zero.
+     - * spec rows ``low_noise_margin`` and ``high_noise_margin`` at every corner, temperature and line end
+       * ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:high_noise_margin`` (missed at the start sizes, with their values)
+       * fault ``rxen_trip_high`` (``fitswing:faults:rxen_trip_high`` until the row passes)
+   * - 14
+     - **The shipped Liberty lets tools use a DDCD as a buffer.**
+       A user loads ``fitswing_ls_CORNER.lib`` without our DONT_USE_CELLS.
+       The resizer picks a DDCD to buffer an ordinary net, and kit gates after it see a 0.48 V low level, with crowbar current and timing from full-swing tables.
      - medium
-     - The Liberty of every DDCD and receiver must carry ``dont_use : true``.
-       A test must show that a flow without DONT_USE_CELLS never inserts one of these cells.
-     - * ``plan:review:dont_use``
-   * - 4
-     - **Low swing is sized and judged on one line length.**
-       Sizing and the spec rows use one 4.4 mm line (1.7 pF, 2800 ohm), but the block allows lines from 1 mm (about 0.39 pF, 640 ohm).
-       An overdrive charge that moves 1.7 pF by 0.3 V moves 0.39 pF by 1.3 V.
-       A short line then reaches the rail and the DDCD loses its purpose, while every row still passes.
+     - ``dont_use : true`` on every DDCD and receiver in every Liberty file that we ship.
+     - * ``plan:review:dont_use`` (the Liberty and its flow test are not built yet)
+   * - 15
+     - **Swing was sized and checked on one line only.**
+       Every row used the 1.7 pF, 2800 ohm pi3 line, while the block's lines may be 1 mm long.
+     - high
+     - A working range and a low-swing range per drive, with every row run at both ends of its range.
+     - * the ``line_um`` values in the ``at`` of every link row in ``signoff/fitswing.limits.toml``
+       * the range table in the README and ``doc/link.md``, from the runs that it names
+   * - 16
+     - **The swing depends on the line.**
+       At the start sizes and tt, drive 4 gives 0.05 V and 1.12 V at the far end of 0.17 pF of wire with 0.05 pF, 0.38 V and 0.84 V on the pi3 line, and loses edges with CL of 3 pF and more.
+     - high
+     - Each drive states its working range and its low-swing range, measured at every corner and temperature.
+     - * ``benches/ranges.py`` over the scan of ``doc/link.md``: for fitswing_ddcd_4 the working range is 0 to 5.75 mm and the low-swing range 5.25 mm to 5.75 mm of Metal4 with 50 fF
+       * ``plan:sizing:loop`` (widening the low-swing range)
+   * - 17
+     - **The generator shares no diffusion.**
+       ``fitswing_ddcd_4`` is 58.06 um2 with 3.7 % gate density, against 23.59 um2 and 11.3 % for ``sg13g2_buf_8``.
      - medium
-     - The description of each drive must state the line range that it supports.
-       The link rows and the sizing constraints must be run at the shortest and the longest line of that range.
-     - * ``plan:review:line_range``
+     - Series pairs in one strip, shared source and drain between neighbours, M1 and M8 columns facing helpers.
+     - * ``plan:layout:shared_diffusion``
+   * - 18
+     - **The early view and delay_least_ns missed the fastest edge.**
+       At tt, 25 C the fastest edge of the data pattern is 1.69 ns, but the return edge after a single bit sent from the DC state is 1.34 ns.
+       A capture edge 1.5 ns after launch shows 0.19 ns of hold slack on an early view taken after a run, while the line gives -0.16 ns.
+     - high
+     - ``delay_least_ns`` takes the least over both stimuli, the return edges after the idle bits included.
+     - * ``delay_least_ns`` of the link bench (1.29 ns at tt, 25 C on the pi3 line in the sign-off run), with cases in ``tests/post/test_link.py`` where each kind of edge is the fastest in turn
+       * ``plan:review:hold_views``
+   * - 19
+     - **The Liberty corners did not bracket the link.**
+       The first bit after idle took 7.51 ns at tt, 25 C and only 5.44 ns at ss, 125 C, 8.60 ns at tt, -40 C, and was lost at ss, -40 C.
+     - high
+     - A fourth corner, ``slow_1p08V_m40C``, for the low-swing library, and every row at -40, 25 and 125 C.
+     - * the corner ``slow_1p08V_m40C`` in ``signoff/fitswing.limits.toml``
+       * ``fitswing:spec:idle_delay`` (the first bit after idle is still lost on the pi3 line at ss, -40 C)
+       * ``plan:liberty:slow_1p08V_m40C``
+   * - 20
+     - **The noise margins subtracted the receiver's whole transition width on each side.**
+       At tt, 25 C the receiver has VIL 0.522 V, trip 0.600 V and VIH 0.671 V.
+       A data-pattern low of 0.478 V clears VIL by 44 mV, but a margin from the trip point less the whole 149 mV window read -27 mV.
+     - medium
+     - Each level is measured against VIL or VIH, less the terms of V_N other than the receiver's sensitivity.
+     - * the noise-margin cases of ``tests/post/test_link.py``, each just past its bound
+   * - 21
+     - **The block's 1 mm lanes lie outside any low-swing range.**
+       Drive 4 on bare Metal4 swings 94 % at 1 mm and 95 % at ff, 125 C.
+     - medium
+     - The block's lanes need only lie in the working range, and the study states each lane's measured swing against the low-swing range.
+     - * ``plan:block:link``
+       * ``plan:study:comparison``
+   * - 22
+     - **The CI budget left out the early libraries and the extra line runs.**
+       The early libraries add about 1,030 runs with a run-up each, about 70 minutes on two cores against the limit of 60.
+     - medium
+     - Every step in the budget, the levers named, each landing's step times measured.
+     - * the CI step times in the README, with the run that made them
+       * ``plan:ci:step_times``
+   * - 23
+     - **A full-swing neighbour at minimum spacing swamps any low swing.**
+       Magic's rules give about 0.23 fF/um of Metal4 coupling a side at 0.21 um against about 0.06 fF/um to ground, so a 1.2 V neighbour moves the victim by a few hundred millivolts.
+     - high
+     - The low-swing routing rule is a VSS shield on each side at 1 um.
+       Spacing alone fails: on the pi3 line at tt the far end still moves 131 mV at 2 um and 71 mV at 4 um.
+     - * ``benches/coupling`` and ``tests/coupling_formula.sh`` (Magic against the rule's formula at 0.21 um and 2 um)
+       * copy 3 of the link bench, with the coupling of the drawn rule
+       * ``plan:noise:shield_residual``
+       * ``plan:block:link`` (the block must apply the rule)

@@ -1,10 +1,9 @@
 """Figures of the link bench (benches/link.sp) from the raw files that it writes."""
 
-import os
 import sys
 
 import noise
-import rawfile
+import script
 import transfer
 from waves import MeasureError, Wave, integral, vector
 
@@ -242,24 +241,5 @@ def _times(reference, start, stop):
     return [time for time in reference.scale if start <= time <= stop] + [start, stop]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("link.py: give the run folder in SIGNOFF_DIR or as the argument", file=sys.stderr)
-        return 2
-    try:
-        dc = rawfile.read(os.path.join(folder, THRESHOLD_FILE))
-        tran = rawfile.read(os.path.join(folder, TRAN_FILE))
-        line = rawfile.read(os.path.join(folder, LINE_FILE))
-        figures = link_figures(dc, tran, line)
-    except (rawfile.RawError, MeasureError, ValueError) as error:
-        print(f"link.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("complete = 1")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(script.run("link.py", [THRESHOLD_FILE, TRAN_FILE, LINE_FILE], link_figures))

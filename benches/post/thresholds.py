@@ -1,10 +1,9 @@
 """Figures of the threshold bench (benches/thresholds.sp) from the raw file that it writes."""
 
 import math
-import os
 import sys
 
-import rawfile
+import script
 import transfer
 from waves import MeasureError, vector
 
@@ -84,22 +83,5 @@ def figures_of(dc):
                              vector(dc, PMOS_CURRENT, DC_FILE), first(dc, "v(p_vds)"), first(dc, "v(vdd)"))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        print("thresholds.py: give the run folder in SIGNOFF_DIR or as the argument", file=sys.stderr)
-        return 2
-    try:
-        dc = rawfile.read(os.path.join(folder, DC_FILE))
-        figures = figures_of(dc)
-    except (rawfile.RawError, MeasureError, ValueError) as error:
-        print(f"thresholds.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("complete = 1")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(script.run("thresholds.py", [DC_FILE], figures_of))

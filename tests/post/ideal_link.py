@@ -2,8 +2,8 @@
 
 import dataclasses
 import os
-import struct
-import time
+
+from support import write_raw
 
 BIT = 10e-9
 EDGE = 100e-12
@@ -358,34 +358,9 @@ def tables(link):
 
 # RAW FILES
 
-def write_raw(path, table, title="ideal link"):
-    """An ngspice binary raw file: the text header, then each point's values as little-endian doubles."""
-    names = list(table)
-    points = len(table[names[0]])
-    plot = "Transient Analysis" if names[0] == "time" else "DC transfer characteristic"
-    lines = [f"Title: {title}", f"Date: {time.ctime()}", "Command: ideal_link.py", f"Plotname: {plot}",
-             "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(names):
-        if name == "time":
-            kind = "time"
-        elif name.startswith("i("):
-            kind = "current"
-        else:
-            kind = "voltage"
-        lines.append(f"\t{index}\t{name}\t{kind}")
-    lines.append("Binary:")
-    body = bytearray()
-    for point in range(points):
-        body += struct.pack(f"<{len(names)}d", *(table[name][point] for name in names))
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\n").encode("ascii"))
-        handle.write(body)
-
-
 def write_folder(folder, link=None, dc=None, tran=None, line=None):
     """The three raw files of a link run; tables given here replace the ideal link's."""
     made = tables(link or Link())
     for name, table, made_table in (("link_dc.raw", dc, made[0]), ("link_tran.raw", tran, made[1]),
                                      ("link_line.raw", line, made[2])):
-        write_raw(os.path.join(folder, name), made_table if table is None else table)
+        write_raw(os.path.join(folder, name), made_table if table is None else table, "ideal link")

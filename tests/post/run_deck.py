@@ -73,7 +73,9 @@ def run(deck, kit=False, extra=None):
         said = handle.read()
     if ending.returncode != 0:
         raise DeckError(f"{name}: ngspice exited with {ending.returncode}; see {log_path}", folder)
-    complaint = re.search(r"^.*(error|aborted).*$", said, re.IGNORECASE | re.MULTILINE)
+    # ngspice can exit 0 after an error inside .control, so the log is read too.
+    complaint = re.search(r"^.*(error|fatal|aborted|timestep too small|unable to open|could not find).*$", said,
+                          re.IGNORECASE | re.MULTILINE)
     if complaint:
         raise DeckError(f"{name}: ngspice printed '{complaint.group(0).strip()}'; see {log_path}", folder)
     return folder

@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import unittest
 
@@ -11,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 import rawfile  # noqa: E402
 import run_deck  # noqa: E402
+from support import printed, run_bench, run_post  # noqa: E402
 from waves import integral  # noqa: E402
 
 TOLERANCE = 0.05
@@ -121,22 +121,12 @@ meas tran charge_sim_c integ i(vdrv1) from=230n to=410n
 class DriverLink(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        with open(os.path.join(ROOT, "benches", "link.sp")) as handle:
-            lines = handle.read().split("\n")[1:]
-        body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-        if ".endc" not in body:
-            raise AssertionError("benches/link.sp has no control block")
-        body = body.replace(".endc", SECOND_READINGS + ".endc")
-        cls.folder = run_deck.run("link_tt.sp", kit=True, extra={"bench.sp": body})
+        cls.folder = run_bench("link", "link_tt", SECOND_READINGS)
         cls.log = run_deck.log_text(cls.folder)
-        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "link.py"), cls.folder],
-                              capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=""))
+        done = run_post(os.path.join(ROOT, "benches", "post", "link.py"), cls.folder)
         if done.returncode != 0:
             raise AssertionError(f"link.py failed: {done.stderr}")
-        cls.figures = {}
-        for line in done.stdout.splitlines():
-            name, _, value = line.partition(" = ")
-            cls.figures[name] = float(value)
+        cls.figures = printed(done.stdout)
 
     @classmethod
     def tearDownClass(cls):

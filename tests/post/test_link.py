@@ -15,6 +15,7 @@ import link  # noqa: E402
 import rawfile  # noqa: E402
 import run_deck  # noqa: E402
 from ideal_link import BIT, Link, bit_time  # noqa: E402
+from support import printed, run_post  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 POST = os.path.join(ROOT, "benches", "post", "link.py")
@@ -80,21 +81,6 @@ DEFAULT = {
 
 def figures(**changes):
     return link.link_figures(*ideal_link.tables(Link(**changes)))
-
-
-def run_post(folder):
-    # main() takes SIGNOFF_DIR before its argument, so a value left by a sign-off run must go.
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, POST, folder], capture_output=True, text=True, env=environment)
-
-
-def printed(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def deck_lines(path):
@@ -462,11 +448,11 @@ class EndToEnd(unittest.TestCase):
 
     def test_default_link(self):
         ideal_link.write_folder(self.folder)
-        self.check_printed(run_post(self.folder), DEFAULT)
+        self.check_printed(run_post(POST, self.folder), DEFAULT)
 
     def test_lost_edge_prints_the_rest(self):
         ideal_link.write_folder(self.folder, Link(delays={33: None}))
-        ended = run_post(self.folder)
+        ended = run_post(POST, self.folder)
         expected = dict(DEFAULT, lost_edges=1)
         del expected["delay_ns"]
         # the receiver draws no pulse at the lost edge
@@ -509,7 +495,7 @@ class MissingInput(unittest.TestCase):
         return os.path.join(self.folder, name)
 
     def check_refused(self, reason):
-        ended = run_post(self.folder)
+        ended = run_post(POST, self.folder)
         self.assertNotEqual(ended.returncode, 0)
         self.assertNotIn("complete = 1", ended.stdout)
         # A clean refusal is the one line that signoff shows as the reason.
@@ -545,7 +531,7 @@ class MissingInput(unittest.TestCase):
     def test_line_stops_after_the_last_1_bit(self):
         _, _, line = ideal_link.tables(Link(stop=400e-9))
         ideal_link.write_folder(self.folder, line=line)
-        ended = run_post(self.folder)
+        ended = run_post(POST, self.folder)
         self.assertEqual(ended.returncode, 0, ended.stderr)
         self.assertAlmostEqual(printed(ended.stdout)["eq1_bit_pj"], DEFAULT["eq1_bit_pj"], delta=1e-6)
 
@@ -598,7 +584,7 @@ class IdealDeck(unittest.TestCase):
         shutil.rmtree(cls.folder)
 
     def test_figures(self):
-        ended = run_post(self.folder)
+        ended = run_post(POST, self.folder)
         self.assertEqual(ended.returncode, 0, ended.stderr)
         self.assertEqual(ended.stdout.splitlines()[-1], "complete = 1")
         found = printed(ended.stdout)

@@ -1,7 +1,6 @@
 import os
 import shutil
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -10,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 import rawfile  # noqa: E402
 import rx  # noqa: E402
-from test_thresholds import printed, run_bench, run_post, write_raw  # noqa: E402
+from support import PostScriptRefusals, printed, run_bench, run_post, write_raw  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 POST = os.path.join(ROOT, "benches", "post", "rx.py")
@@ -145,16 +144,14 @@ class Refusals(unittest.TestCase):
 
 # POST SCRIPT
 
-class PostScript(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp(prefix="rx_post_")
-        self.addCleanup(shutil.rmtree, self.folder)
-        self.path = os.path.join(self.folder, rx.DC_FILE)
+class PostScript(PostScriptRefusals, unittest.TestCase):
+    SCRIPT = POST
+    RAW_FILE = rx.DC_FILE
+    MISSING = ("i(vidle_half)", "v(trip)", "v(ysweep)")
+    table = staticmethod(synthetic_table)
 
-    def assertRefused(self, done):
-        self.assertNotEqual(done.returncode, 0)
-        self.assertEqual(done.stdout, "")
-        self.assertIn("rx.py:", done.stderr)
+    def truncations(self, size):
+        return (size - 8, size // 2, 40)
 
     def test_figures_printed(self):
         write_raw(self.path, synthetic_table())
@@ -165,36 +162,14 @@ class PostScript(unittest.TestCase):
         self.assertEqual(figures["complete"], 1)
         self.assertAlmostEqual(figures["idle_ua"], 30e-6, places=10)
 
-    def test_missing_raw_file(self):
-        self.assertRefused(run_post(POST, self.folder))
-
-    def test_missing_vector(self):
-        for name in ("i(vidle_half)", "v(trip)", "v(ysweep)"):
-            with self.subTest(name=name):
-                table = synthetic_table()
-                del table[name]
-                write_raw(self.path, table)
-                self.assertRefused(run_post(POST, self.folder))
-
-    def test_truncated_raw_file(self):
-        write_raw(self.path, synthetic_table())
-        with open(self.path, "rb") as handle:
-            data = handle.read()
-        for keep in (len(data) - 8, len(data) // 2, 40):
-            with self.subTest(keep=keep):
-                with open(self.path, "wb") as handle:
-                    handle.write(data[:keep])
-                self.assertRefused(run_post(POST, self.folder))
-
 
 # REAL RUN
 
 class TypicalRun(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.mkdtemp(prefix="rx_tt_")
+        cls.folder = run_bench("rx", "rx_tt")
         cls.addClassCleanup(shutil.rmtree, cls.folder)
-        run_bench("rx", "rx_tt", cls.folder)
 
     def test_post_script(self):
         done = run_post(POST, self.folder)

@@ -1,10 +1,7 @@
 import os
 import re
 import shutil
-import struct
-import subprocess
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -12,7 +9,9 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 import rawfile  # noqa: E402
+import run_deck  # noqa: E402
 import thresholds  # noqa: E402
+from support import PostScriptRefusals, printed, run_bench, run_post, write_raw  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 POST = os.path.join(ROOT, "benches", "post", "thresholds.py")
@@ -21,61 +20,6 @@ STEP = 0.001
 VDD = 1.2
 VDS = 0.05
 SWING = 0.09
-
-
-# RAW FILES AND RUNS
-
-def write_raw(path, table):
-    """An ngspice binary raw file of real vectors; the first one is the scale."""
-    names = list(table)
-    points = len(table[names[0]])
-    lines = ["Title: synthetic", "Plotname: DC transfer characteristic", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}"
-              for index, name in enumerate(names)]
-    values = [table[name][point] for point in range(points) for name in names]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
-        handle.write(struct.pack(f"<{len(values)}d", *values))
-
-
-def run_post(script, folder):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, script, folder], capture_output=True, text=True,
-                          env=environment)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", stdout)}
-
-
-def run_bench(bench, case, folder):
-    """Run benches/BENCH.sp in folder under tests/cases/CASE.sp, which loads the kit's models."""
-    kit_root = os.environ.get("PDK_ROOT", "")
-    kit = os.path.join(kit_root, "ihp-sg13g2", "libs.tech", "ngspice")
-    if not kit_root or not os.path.isdir(kit):
-        raise AssertionError(f"no ihp-sg13g2 kit under PDK_ROOT '{kit_root}'")
-    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
-        lines = handle.read().split("\n")
-    with open(os.path.join(folder, "bench.sp"), "w") as handle:
-        handle.write("\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n")
-    with open(os.path.join(ROOT, "tests", "cases", case + ".sp")) as handle:
-        deck = handle.read().replace("$PDK_ROOT", kit_root).replace("$ROOT", ROOT)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    shutil.copy(os.path.join(kit, ".spiceinit"), folder)
-
-    # Set PDK for the run: the kit's .spiceinit loads the device code from $PDK_ROOT/$PDK, and the
-    # shell's PDK may name another kit.
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    # ngspice can exit 0 after an error inside .control, so the log is read too.
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|aborted|timestep too small|"
-                                         r"unable to open|could not find", log):
-        raise AssertionError(f"ngspice failed on {case}.sp:\n{log[-3000:]}")
-    return log
 
 
 # SYNTHETIC DEVICES
@@ -235,16 +179,14 @@ class SwappedDevices(unittest.TestCase):
 
 # POST SCRIPT
 
-class PostScript(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp(prefix="thresholds_post_")
-        self.addCleanup(shutil.rmtree, self.folder)
-        self.path = os.path.join(self.folder, thresholds.DC_FILE)
+class PostScript(PostScriptRefusals, unittest.TestCase):
+    SCRIPT = POST
+    RAW_FILE = thresholds.DC_FILE
+    MISSING = ("i(vpmos_drain)",)
+    table = staticmethod(synthetic_table)
 
-    def assertRefused(self, done):
-        self.assertNotEqual(done.returncode, 0)
-        self.assertEqual(done.stdout, "")
-        self.assertIn("thresholds.py:", done.stderr)
+    def truncations(self, size):
+        return (size - 100,)
 
     def test_figures_printed(self):
         write_raw(self.path, synthetic_table())
@@ -256,23 +198,6 @@ class PostScript(unittest.TestCase):
         self.assertAlmostEqual(figures["vtn_v"], NMOS["threshold"], delta=1e-4)
         self.assertAlmostEqual(figures["vtp_gm_v"], tangent_threshold(**PMOS), delta=STEP)
 
-    def test_missing_raw_file(self):
-        self.assertRefused(run_post(POST, self.folder))
-
-    def test_missing_vector(self):
-        table = synthetic_table()
-        del table["i(vpmos_drain)"]
-        write_raw(self.path, table)
-        self.assertRefused(run_post(POST, self.folder))
-
-    def test_truncated_raw_file(self):
-        write_raw(self.path, synthetic_table())
-        with open(self.path, "rb") as handle:
-            data = handle.read()
-        with open(self.path, "wb") as handle:
-            handle.write(data[:-100])
-        self.assertRefused(run_post(POST, self.folder))
-
     def test_text_raw_file(self):
         with open(self.path, "w") as handle:
             handle.write("Title: text\nFlags: real\nNo. Variables: 1\nNo. Points: 2\nVariables:\n\t0\tv(sweep)\tvoltage\n"
@@ -280,8 +205,7 @@ class PostScript(unittest.TestCase):
         self.assertRefused(run_post(POST, self.folder))
 
     def test_no_folder(self):
-        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-        done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
+        done = run_post(POST)
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
@@ -291,9 +215,9 @@ class PostScript(unittest.TestCase):
 class TypicalRun(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.mkdtemp(prefix="thresholds_tt_")
+        cls.folder = run_bench("thresholds", "thresholds_tt")
         cls.addClassCleanup(shutil.rmtree, cls.folder)
-        cls.log = run_bench("thresholds", "thresholds_tt", cls.folder)
+        cls.log = run_deck.log_text(cls.folder)
         cls.table = rawfile.read(os.path.join(cls.folder, thresholds.DC_FILE))
 
     # Listed miss (signoff/pending, tests:thresholds_gm_agreement): the tangent method reads the
