@@ -130,7 +130,7 @@ Both ends are on the 0.25 mm grid of the scan. The low-swing range is narrow at 
 
 ## Results at the start sizes
 
-Worst values over every corner, temperature and line of each row, from `signoff run signoff/fitswing.toml` on this tree (`build/signoff/fitswing/spec/table.md`).
+Worst values over every corner, temperature and line of each row, from `signoff run signoff/fitswing.toml` in the run of `.ci/run` on a clean clone of this tree (`build/signoff/fitswing/spec/table.md`, 27 runs a link row).
 
 | row | bound | worst | where |
 |---|---|---|---|
@@ -144,6 +144,7 @@ Worst values over every corner, temperature and line of each row, from `signoff 
 | idle_delay | at most 9.0 ns | lost | ss, -40 C, pi3 (8.88 ns at ss, 25 C, pi3) |
 | static_current | at most 1.0 uA | 0.108 uA | ff, 125 C |
 | rx_idle_current | at most 0.1 uA | 0.0046 uA | ff, 125 C |
+| rx_offset | 0.58 V to 0.62 V | 0.581 V to 0.618 V | tt, 25 C, mean and three sigma of 30 mismatch samples |
 
 The noise margins and the SNR also miss at the long end of the working range (-0.094 V, -0.038 V and 0.56), and hold with room at its short end, where the swing is nearly rail to rail. The misses are listed in `signoff/pending` with these values. The sizing loop takes every row as a constraint.
 
