@@ -55,15 +55,19 @@ def bit_levels(stimulus, far, bit, first_bit, last_bit, half):
     return lows, highs
 
 
-def settled_deviation(stimulus, reference, other, bit, first_bit, last_bit, half, sign):
-    """Largest sign * (other - reference) over the second half of each bit, for 0 bits and 1 bits."""
+def sample_times(reference, start, stop):
+    """The reference's own points in [start, stop] and both ends."""
+    return [time for time in reference.scale if start <= time <= stop] + [start, stop]
+
+
+def settled_deviation(stimulus, reference, other, bit, first_bit, last_bit, half):
+    """Largest |other - reference| over the second half of each bit, for 0 bits and 1 bits."""
     worst = {False: 0.0, True: 0.0}
     for index in range(first_bit, last_bit + 1):
         value = stimulus.at((index + 0.5) * bit) > half
         start, stop = (index + 0.5) * bit, (index + 1) * bit
-        times = [time for time in reference.scale if start <= time <= stop] + [start, stop]
-        for time in times:
-            worst[value] = max(worst[value], sign * (other.at(time) - reference.at(time)))
+        for time in sample_times(reference, start, stop):
+            worst[value] = max(worst[value], abs(other.at(time) - reference.at(time)))
     return worst[False], worst[True]
 
 
@@ -152,10 +156,7 @@ def link_figures(dc, tran, line):
     figures["worst_swing_v"] = worst_swing
 
     # NOISE TERMS
-    ripple_low, ripple_high = settled_deviation(data, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half, 1)
-    ripple_low_down, ripple_high_down = settled_deviation(data, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half, -1)
-    supply_low = max(ripple_low, ripple_low_down)
-    supply_high = max(ripple_high, ripple_high_down)
+    supply_low, supply_high = settled_deviation(data, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half)
     neighbour = wave(tran, "v(agg)")
     victim = wave(tran, "v(far3)")
     neighbour_up = neighbour.crossings(half, True)
@@ -164,9 +165,9 @@ def link_figures(dc, tran, line):
         raise MeasureError("v(agg): expected one rising and one falling edge")
     # A victim that the neighbours push the other way gains no margin, so the terms start at zero.
     crosstalk_low = max([0.0] + [victim.at(time) - far.at(time) for time in
-                                 _times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
+                                 sample_times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
     crosstalk_high = max([0.0] + [far.at(time) - victim.at(time) for time in
-                                  _times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
+                                  sample_times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
     if data.at(neighbour_up[0]) > half or data.at(neighbour_down[0]) < half:
         raise MeasureError("the neighbours must rise during a 0 run and fall during a 1 run")
     run_low = far.at(stop)
@@ -235,10 +236,6 @@ def link_figures(dc, tran, line):
     figures["vtn_v"] = vtn
     figures["vtp_v"] = vtp
     return figures
-
-
-def _times(reference, start, stop):
-    return [time for time in reference.scale if start <= time <= stop] + [start, stop]
 
 
 if __name__ == "__main__":
