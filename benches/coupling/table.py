@@ -20,19 +20,11 @@ def read_farads(text):
     return float(found[1]) * UNITS[found[2].lower()]
 
 
-def substrate_name(ext_path):
+def ext_field(ext_path, pattern, what):
     with open(ext_path) as ext:
-        found = re.search(r'^substrate "([^"]+)"', ext.read(), re.M)
+        found = re.search(pattern, ext.read(), re.M)
     if not found:
-        raise Failure(f"{ext_path} names no substrate node")
-    return found[1]
-
-
-def extract_style(ext_path):
-    with open(ext_path) as ext:
-        found = re.search(r"^style (\S+)", ext.read(), re.M)
-    if not found:
-        raise Failure(f"{ext_path} names no extraction style")
+        raise Failure(f"{ext_path} names no {what}")
     return found[1]
 
 
@@ -82,7 +74,8 @@ def measure(folder, case):
     by_length = {}
     for length in LENGTHS:
         base = os.path.join(folder, str(length), case, case)
-        found = victim_capacitances(base + ".spice", nets(case), substrate_name(base + ".ext"))
+        substrate = ext_field(base + ".ext", r'^substrate "([^"]+)"', "substrate node")
+        found = victim_capacitances(base + ".spice", nets(case), substrate)
         for node in expected(case):
             if node not in found:
                 raise Failure(f"{base}.spice holds no capacitance from {VICTIM} to {node}")
@@ -121,9 +114,10 @@ def main():
     rows = {case: measure(folder, case) for case in cases}
     first = os.path.join(folder, str(LENGTHS[0]), cases[0], cases[0] + ".ext")
     line, coefficient, offset = sidewall_rule(tech_path)
+    style = ext_field(first, r"^style (\S+)", "extraction style")
 
     print(f"Victim capacitance of minimum-width Metal4 in aF/um, from Magic {magic_version} with extract style "
-          f"{extract_style(first)}. Each value is (C({LENGTHS[1]} um) - C({LENGTHS[0]} um)) / {LENGTHS[1] - LENGTHS[0]} um, "
+          f"{style}. Each value is (C({LENGTHS[1]} um) - C({LENGTHS[0]} um)) / {LENGTHS[1] - LENGTHS[0]} um, "
           f"so the wire ends drop out. The last column keeps the ends.")
     print()
     print(f"| case | spacing (um) | to AGG | to VSS and substrate | total | AGG share | total, {LENGTHS[0]} um wire |")
