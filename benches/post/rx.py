@@ -1,21 +1,13 @@
 """Figures of the receiver bench (benches/rx.sp) from the raw file that it writes."""
 
-import math
 import sys
 
 import script
 import transfer
-from waves import MeasureError, vector
+from waves import MeasureError, first_value, vector
 
 DC_FILE = "rx_dc.raw"
 IDLE_SUPPLIES = ("i(vidle_low)", "i(vidle_half)", "i(vidle_high)")
-
-
-def first(table, name):
-    value = vector(table, name, DC_FILE)[0]
-    if not math.isfinite(value):
-        raise MeasureError(f"{DC_FILE}: {name} is not finite")
-    return value
 
 
 def worst_magnitude(currents):
@@ -29,26 +21,26 @@ def worst_magnitude(currents):
 
 def rx_figures(dc):
     figures = {}
-    vdd = first(dc, "v(vdd)")
+    vdd = first_value(dc, "v(vdd)", DC_FILE)
     sweep = vector(dc, "v(sweep)", DC_FILE)
     if abs(sweep[-1] - vdd) > 1e-6:
         raise MeasureError(f"{DC_FILE}: the sweep ends at {sweep[-1]:g} V, not at {vdd:g} V")
-    half = first(dc, "v(half)")
+    half = first_value(dc, "v(half)", DC_FILE)
     if abs(half - vdd / 2) > 1e-6:
         raise MeasureError(f"{DC_FILE}: the half-supply input is at {half:g} V, not at {vdd / 2:g} V")
 
     # ENABLED
     vil, vih = transfer.unity_gain_points(sweep, vector(dc, "v(ysweep)", DC_FILE))
-    trip = first(dc, "v(trip)")
+    trip = first_value(dc, "v(trip)", DC_FILE)
     if not 0 < trip < vdd:
         raise MeasureError(f"{DC_FILE}: the trip point {trip:g} V lies outside the supply")
     figures["trip_v"] = trip
     figures["vil_v"] = vil
     figures["vih_v"] = vih
-    figures["crowbar_ua"] = abs(first(dc, "i(vtrip)")) * 1e6
+    figures["crowbar_ua"] = abs(first_value(dc, "i(vtrip)", DC_FILE)) * 1e6
 
     # DISABLED
-    figures["idle_ua"] = worst_magnitude([first(dc, name) for name in IDLE_SUPPLIES]) * 1e6
+    figures["idle_ua"] = worst_magnitude([first_value(dc, name, DC_FILE) for name in IDLE_SUPPLIES]) * 1e6
     return figures
 
 

@@ -5,7 +5,7 @@ import sys
 
 import script
 import transfer
-from waves import MeasureError, vector
+from waves import MeasureError, first_value, vector
 
 DC_FILE = "thresholds_dc.raw"
 NMOS_CURRENT = "i(vnmos_drain)"
@@ -46,13 +46,6 @@ def on_current(current, name, sign):
     return abs(current[-1])
 
 
-def first(table, name):
-    value = vector(table, name, DC_FILE)[0]
-    if not math.isfinite(value):
-        raise MeasureError(f"{DC_FILE}: {name} is not finite")
-    return value
-
-
 # FIGURES
 
 def threshold_figures(gate, nmos, pmos, drain, vdd):
@@ -80,7 +73,8 @@ def threshold_figures(gate, nmos, pmos, drain, vdd):
 
 def figures_of(dc):
     return threshold_figures(vector(dc, "v(sweep)", DC_FILE), vector(dc, NMOS_CURRENT, DC_FILE),
-                             vector(dc, PMOS_CURRENT, DC_FILE), first(dc, "v(p_vds)"), first(dc, "v(vdd)"))
+                             vector(dc, PMOS_CURRENT, DC_FILE), first_value(dc, "v(p_vds)", DC_FILE),
+                             first_value(dc, "v(vdd)", DC_FILE))
 
 
 if __name__ == "__main__":

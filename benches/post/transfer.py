@@ -25,15 +25,6 @@ def unity_gain_points(sweep, output):
     return falling[0], rising[-1]
 
 
-def trip_point(sweep, output):
-    """Input where the output equals the input."""
-    difference = Wave(sweep, [out - inp for inp, out in zip(sweep, output)], "output - input")
-    found = difference.crossings(0.0, rising=False)
-    if len(found) != 1:
-        raise MeasureError(f"transfer curve: {len(found)} points where the output equals the input")
-    return found[0]
-
-
 def threshold(sweep, current, name):
     """Gate-source voltage at which the drain current magnitude first reaches 100 nA."""
     magnitude = Wave(sweep, [abs(value) for value in current], name)

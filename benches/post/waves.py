@@ -67,11 +67,6 @@ class Wave:
         found = self.crossings(level, rising, start, stop)
         return found[0] if found else None
 
-    def rise_total(self, start, stop):
-        """Sum of every upward step in [start, stop]."""
-        points = self.window(start, stop)
-        return sum(max(0.0, after - before) for before, after in zip(points, points[1:]))
-
 
 def integral(scale, values, start, stop):
     """Trapezoidal integral of a sampled quantity over [start, stop]."""
@@ -88,3 +83,10 @@ def vector(table, name, source):
     if name not in table:
         raise MeasureError(f"{source} has no vector {name}")
     return table[name]
+
+
+def first_value(table, name, source):
+    value = vector(table, name, source)[0]
+    if not math.isfinite(value):
+        raise MeasureError(f"{source}: {name} is not finite")
+    return value
