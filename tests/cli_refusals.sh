@@ -43,6 +43,16 @@ expect_refusal missing_width "MNA.w is missing" build --sizes "$cases/sizes_miss
 expect_refusal off_grid_width "off the 5 nm grid" build --sizes "$cases/sizes_off_grid.toml" fitswing_rxen_1
 expect_refusal unknown_cell "unknown cell" build --sizes cells/sizes.toml fitswing_nocell_1
 
+# SIZING LOOP
+expect_refusal missing_grid "no such file" size fitswing_ddcd_4 --grid "$cases/no_such_grid.toml"
+expect_refusal garbled_grid "line 3" size fitswing_ddcd_4 --grid "$cases/grid_garbled.toml"
+expect_refusal zero_count_grid "at least one evaluation" size fitswing_ddcd_4 --grid "$cases/grid_zero_count.toml"
+expect_refusal zero_evaluations "at least one evaluation" size fitswing_ddcd_4 --grid "$cases/grid_short.toml" --evaluations 0
+expect_refusal start_off_ladder "not on its ladder" size fitswing_ddcd_4 --grid "$cases/grid_off_ladder.toml"
+expect_refusal unsized_cell "sizes only" size fitswing_nocell_1
+expect_refusal garbled_limits "limits file" size fitswing_ddcd_4 --grid "$cases/grid_short.toml" --limits "$cases/sizes_garbled.toml"
+expect_refusal limits_without_line "needs at.line_um" size fitswing_ddcd_4 --grid "$cases/grid_short.toml" --limits "$cases/limits_no_line.toml"
+
 # The same command with good inputs must write its views, or the refusals above prove nothing.
 if "$tool" build --sizes cells/sizes.toml --out "$work/good" > /dev/null 2>&1 && [ -s "$work/good/gds/fitswing_rxen_1.gds" ]; then
     echo "ok   good_inputs: views written"

@@ -1,4 +1,5 @@
 #include "cells/sizes.hpp"
+#include "files/files.hpp"
 
 #include <filesystem>
 #include <stdexcept>
@@ -38,16 +39,7 @@ const DeviceSize& CellSizes::device(const std::string& name) const {
 }
 
 Sizes read_sizes(const std::string& path) {
-    if (!std::filesystem::is_regular_file(path))
-        fail(path, "no such file");
-
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        const auto& begin = error.source().begin;
-        fail(path, fmt::format("line {}, column {}: {}", begin.line, begin.column, error.description()));
-    }
+    toml::table root = read_toml(path, "sizes file");
 
     Sizes sizes;
     for (const auto& [key, node] : root) {

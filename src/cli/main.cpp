@@ -14,6 +14,8 @@
 #include "cells/library.hpp"
 #include "cells/sizes.hpp"
 #include "simulation/runner.hpp"
+#include "sizing/extraction.hpp"
+#include "sizing/loop.hpp"
 #include "technology/technology.hpp"
 #include "writers/gds.hpp"
 #include "writers/lef.hpp"
@@ -147,6 +149,30 @@ int simulate(const SimOptions& options, bool vdd_given, bool temperature_given) 
     return 0;
 }
 
+int extract(const Options& options, const std::string& folder) {
+    const Technology& tech = technology(options.kit);
+    Sizes sizes = read_sizes(options.sizes);
+    RunPlaces places = run_places();
+    for (const auto& name : chosen_cells(options.cells)) {
+        fs::path netlist = extract_cell(build_cell(name, sizes, tech), fs::path(folder) / name, places);
+        std::cout << netlist.string() << "\n";
+    }
+    return 0;
+}
+
+int size(const SizingOptions& options) {
+    SearchResult result = size_cell(options);
+    std::cout << fmt::format("{}: {} evaluations, {}; objective {:.6g}, violation {:.6g}\n", options.cell,
+                             result.evaluations, result.converged ? "converged" : "count spent", result.score.objective,
+                             result.score.violation);
+    for (const auto& miss : result.misses)
+        std::cout << fmt::format("{}: misses {} ({})\n", options.cell, miss.bound,
+                                 miss.value ? fmt::format("{:.4g}", *miss.value) : std::string("not printed"));
+    std::cout << fmt::format("{}: report in {}\n", options.cell,
+                             (fs::absolute(options.out) / options.cell / "report.md").string());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -182,6 +208,25 @@ int main(int argc, char** argv) {
     sim->add_option("--jobs", sim_options.jobs, "runs at a time")->capture_default_str();
     sim->add_option("--out", sim_options.out, "folder of the runs")->capture_default_str();
 
+    std::string extract_folder = "build/size/extract";
+    auto* extract_command = app.add_subcommand("extract", "extract cells with the sizing loop's Magic script");
+    add_common(extract_command);
+    extract_command->add_option("--out", extract_folder, "output folder, one folder a cell")->capture_default_str();
+
+    SizingOptions sizing;
+    sizing.jobs = sim_options.jobs;
+    int evaluations = 0;
+    auto* size_command = app.add_subcommand("size", "size a cell on extracted netlists with the link bench");
+    size_command->add_option("cell", sizing.cell, "fitswing_ddcd_4 or fitswing_rxen_1")->required();
+    size_command->add_option("--sizes", sizing.sizes, "device sizes (TOML)")->capture_default_str();
+    size_command->add_option("--grid", sizing.grid, "sizes grid (TOML)")->capture_default_str();
+    size_command->add_option("--limits", sizing.limits, "the specification's rows (TOML)")->capture_default_str();
+    auto* evaluations_option =
+        size_command->add_option("--evaluations", evaluations, "points to run at most, in place of the grid's count");
+    size_command->add_option("--jobs", sizing.jobs, "runs at a time")->capture_default_str();
+    size_command->add_option("--out", sizing.out, "output folder, one folder a cell")->capture_default_str();
+    size_command->add_flag("--write", sizing.write, "put the chosen sizes into the sizes file");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -196,6 +241,13 @@ int main(int argc, char** argv) {
             return print_netlist(options);
         if (sim->parsed())
             return simulate(sim_options, vdd->count() > 0, temperature->count() > 0);
+        if (extract_command->parsed())
+            return extract(options, extract_folder);
+        if (size_command->parsed()) {
+            if (evaluations_option->count() > 0)
+                sizing.evaluations = evaluations;
+            return size(sizing);
+        }
     } catch (const std::exception& error) {
         std::cerr << "fitswing: error: " << error.what() << "\n";
         return 1;

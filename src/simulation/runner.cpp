@@ -1,4 +1,6 @@
 #include "simulation/runner.hpp"
+#include "files/files.hpp"
+#include "simulation/process.hpp"
 
 #include <algorithm>
 #include <atomic>
@@ -15,14 +17,8 @@
 #include <sstream>
 #include <thread>
 
-#include <fcntl.h>
-#include <spawn.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include <fmt/format.h>
-
-extern char** environ;
 
 namespace fitswing {
 
@@ -60,22 +56,6 @@ std::vector<std::string> split_lines(const std::string& text) {
         lines.push_back(line);
     }
     return lines;
-}
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
 }
 
 bool is_name(const std::string& text) {
@@ -165,71 +145,6 @@ std::set<double> analysis_temperatures(const std::string& log) {
     return temperatures;
 }
 
-// CHILD PROCESSES
-
-std::vector<std::string> child_environment(const std::map<std::string, std::string>& changes) {
-    std::vector<std::string> entries;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string text = *entry;
-        if (changes.count(text.substr(0, text.find('='))) == 0)
-            entries.push_back(text);
-    }
-    for (const auto& [name, value] : changes)
-        entries.push_back(name + "=" + value);
-    return entries;
-}
-
-std::vector<char*> pointers(std::vector<std::string>& texts) {
-    std::vector<char*> result;
-    for (auto& text : texts)
-        result.push_back(text.data());
-    result.push_back(nullptr);
-    return result;
-}
-
-struct Ending {
-    int status = 0;  // the exit status, when no signal ended the program
-    int signal = 0;
-
-    bool good() const { return status == 0 && signal == 0; }
-    std::string text() const {
-        if (signal != 0)
-            return fmt::format("was ended by signal {}", signal);
-        return fmt::format("exited with status {}", status);
-    }
-};
-
-// Runs a program in the folder with stdin from /dev/null and waits for it. posix_spawn rather than fork,
-// since the pool's threads start children at the same time.
-Ending run_program(std::vector<std::string> arguments, std::vector<std::string> environment, const fs::path& folder,
-                   const fs::path& output, const fs::path& errors) {
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, output.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (errors == output)
-        posix_spawn_file_actions_adddup2(&actions, 1, 2);
-    else
-        posix_spawn_file_actions_addopen(&actions, 2, errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
-
-    auto argv = pointers(arguments);
-    auto envp = pointers(environment);
-    pid_t child = 0;
-    int failure = posix_spawnp(&child, argv[0], &actions, nullptr, argv.data(), envp.data());
-    posix_spawn_file_actions_destroy(&actions);
-    if (failure != 0)
-        throw std::runtime_error(fmt::format("cannot start {}: {}", arguments[0], std::strerror(failure)));
-
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0)
-        if (errno != EINTR)
-            throw std::runtime_error(fmt::format("lost {}: {}", arguments[0], std::strerror(errno)));
-    if (WIFSIGNALED(status))
-        return Ending{0, WTERMSIG(status)};
-    return Ending{WEXITSTATUS(status), 0};
-}
-
 std::string last_line(const fs::path& path) {
     std::string last;
     for (const auto& line : split_lines(read_text(path)))
@@ -316,10 +231,12 @@ std::string assemble_deck(const std::string& deck_text, const RunRequest& reques
     // HEADER
     fs::path models = kit_ngspice(places) / "models";
     std::vector<std::string> text{lines[0]};
-    text.push_back(fmt::format(".lib {} mos_{}", (models / "cornerMOSlv.lib").string(), request.corner.process));
-    text.push_back(fmt::format(".lib {} res_typ", (models / "cornerRES.lib").string()));
-    text.push_back(fmt::format(".lib {} cap_typ", (models / "cornerCAP.lib").string()));
-    text.push_back(".option seed=1");
+    std::string mismatch = request.mismatch_seed > 0 ? "_mismatch" : "";
+    text.push_back(fmt::format(".lib {} mos_{}{}", (models / "cornerMOSlv.lib").string(), request.corner.process,
+                               mismatch));
+    text.push_back(fmt::format(".lib {} res_typ{}", (models / "cornerRES.lib").string(), mismatch));
+    text.push_back(fmt::format(".lib {} cap_typ{}", (models / "cornerCAP.lib").string(), mismatch));
+    text.push_back(fmt::format(".option seed={}", std::max(1, request.mismatch_seed)));
     text.push_back(".options num_threads=1");
     text.push_back(fmt::format(".temp {}", request.corner.temperature));
     for (const auto& line : parameter_lines(request))

@@ -31,6 +31,7 @@ struct RunRequest {
     std::vector<std::filesystem::path> netlists;    // included after the header
     std::string post;                               // shell command after ngspice; none when empty
     std::string label;                              // names the run folder; the deck's stem when empty
+    int mismatch_seed = 0;                          // above 0: one sample of the kit's mismatch models
 };
 
 struct RunResult {

@@ -158,3 +158,16 @@ TEST_CASE("requests that can't run are refused", "[runner]") {
     empty.parameters["width"] = " ";
     CHECK_THROWS_WITH(check_request(empty), ContainsSubstring("needs a value"));
 }
+
+TEST_CASE("a mismatch sample takes the kit's mismatch sections and its own seed", "[runner]") {
+    RunRequest request = slow_request();
+    std::string nominal = assemble_deck("Probe\n.end\n", request, places);
+    CHECK_THAT(nominal, ContainsSubstring("cornerMOSlv.lib mos_ss\n"));
+    CHECK_THAT(nominal, ContainsSubstring(".option seed=1\n"));
+
+    request.mismatch_seed = 7;
+    std::string sample = assemble_deck("Probe\n.end\n", request, places);
+    CHECK_THAT(sample, ContainsSubstring("cornerMOSlv.lib mos_ss_mismatch\n"));
+    CHECK_THAT(sample, ContainsSubstring("cornerRES.lib res_typ_mismatch\n"));
+    CHECK_THAT(sample, ContainsSubstring(".option seed=7\n"));
+}

@@ -1,0 +1,2 @@
+[fitswing_ddcd_4]
+evaluations = 4

@@ -1,0 +1,6 @@
+[fitswing_ddcd_4]
+evaluations = 4
+
+[[fitswing_ddcd_4.knob]]
+devices = ["M7"]
+l = [0.13, 0.25]

@@ -1,0 +1,6 @@
+[fitswing_ddcd_4]
+evaluations = 0
+
+[[fitswing_ddcd_4.knob]]
+devices = ["M7"]
+l = [0.13, 0.5]

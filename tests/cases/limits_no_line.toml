@@ -1,0 +1,19 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.20
+temp = 25
+
+[[spec]]
+name = "snr"
+figure = "link.snr"
+min = 1
+at = {temp = [25]}
+
+[[spec]]
+name = "idle_current"
+figure = "rx.idle_ua"
+max = 0.1
