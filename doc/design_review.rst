@@ -24,8 +24,8 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - The link bench measures the trip point (a receiver copy with A tied to Y), VIL and VIH in the same run and prints the margins against them.
        Levels and the swing are written as fractions of VDD.
      - * ``benches/link.sp`` (trip point, VIL and VIH in the same run) and its cases in ``tests/post/test_link.py``, each just past its bound
-       * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner, and their pending rows ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:high_noise_margin``
-       * fault ``rxen_trip_high`` (trip point raised 47 mV at tt must fail the high noise margin), pending as ``fitswing:faults:rxen_trip_high``
+       * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner (the noise margins hold at the loop's sizes, and the swing row is pending as ``fitswing:spec:swing``)
+       * fault ``rxen_trip_high`` (VIH raised 57 mV at tt must fail the high noise margin), caught
        * ``plan:liberty:slow_1p08V_125C``
    * - 2
      - **The DDCD has no static level.**
@@ -40,9 +40,9 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        The level-guard keeper is the first item of later work.
      - * ``plan:characterise:start_state`` (10 ns and DC starts differ by more than 5 %)
        * ``plan:liberty:typ_1p20V_25C`` and ``plan:liberty:slow_1p08V_125C`` (signoff arcs of every DDCD)
-       * spec row ``idle_delay``, pending as ``fitswing:spec:idle_delay``
+       * spec row ``idle_delay`` (3.55 ns at worst at the loop's sizes)
        * the idle levels in ``low_margin_v`` and ``high_margin_v`` of the link bench
-       * ``plan:sizing:loop``
+       * ``fitswing size`` and ``doc/sizing.md``
    * - 3
      - **The noise budget is below 1.**
        With far-end swings of 0.11 to 0.16 V, equation 3 of "Low Swing Signaling Using a Dynamic Diode-Connected Driver" (section 2) with SG13G2 terms gives an SNR of 0.39 to 0.73.
@@ -54,8 +54,8 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        Binding rows hold the SNR at 1 or more and both margins at V_IN or more at every corner, and the sizing loop takes both as constraints.
        A row that cannot be met is listed in ``signoff/pending`` with its value.
      - * ``tests/post/test_noise.py`` (Table 5, section 4 of the same paper: 1.87, 1.19 and 1.61, while the printed terms of column 4 give 0.91, a listed miss ``tests:table5_column4``)
-       * spec rows ``snr``, ``low_noise_margin`` and ``high_noise_margin``, pending with their values
-       * ``plan:sizing:loop``
+       * spec rows ``snr``, ``low_noise_margin`` and ``high_noise_margin``, all constraints of ``fitswing size``
+       * ``fitswing:spec:snr`` (0.911 at ff on the pi3 line at the loop's sizes)
    * - 4
      - **Gates on the 0.48 um site grid break Cnt.f.**
        A contacted gate pitch needs 0.13 + 2 x 0.11 + 0.16 = 0.51 um ("SG13G2 Layout Rules" (IHP Open Source, Rev. 0.4), rules Cnt.f and Cnt.a).
@@ -165,8 +165,8 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - high
      - ``low_noise_margin_v`` and ``high_noise_margin_v`` measure each level against VIL or VIH less every other term of V_N, crosstalk included, and are bounded at zero.
      - * spec rows ``low_noise_margin`` and ``high_noise_margin`` at every corner, temperature and line end
-       * ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:high_noise_margin`` (missed at the start sizes, with their values)
-       * fault ``rxen_trip_high`` (``fitswing:faults:rxen_trip_high`` until the row passes)
+       * both rows hold at the loop's sizes, with at least 25 mV (``doc/sizing.md``)
+       * fault ``rxen_trip_high``, caught by ``high_noise_margin``
    * - 14
      - **The shipped Liberty lets tools use a DDCD as a buffer.**
        A user loads ``fitswing_ls_CORNER.lib`` without our DONT_USE_CELLS.
@@ -187,7 +187,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - high
      - Each drive states its working range and its low-swing range, measured at every corner and temperature.
      - * ``benches/ranges.py`` over the scan of ``doc/link.md``: for fitswing_ddcd_4 the working range is 0 to 5.75 mm and the low-swing range 5.25 mm to 5.75 mm of Metal4 with 50 fF
-       * ``plan:sizing:loop`` (widening the low-swing range)
+       * the scan of ``make ranges`` at the loop's sizes (``doc/sizing.md``): every row but the swing rows holds from 0 to 5.75 mm, the swing rows at 5.75 mm only, pending as ``fitswing:spec:swing``
    * - 17
      - **The generator shares no diffusion.**
        ``fitswing_ddcd_4`` is 58.06 um2 with 3.7 % gate density, against 23.59 um2 and 11.3 % for ``sg13g2_buf_8``.
@@ -208,7 +208,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - high
      - A fourth corner, ``slow_1p08V_m40C``, for the low-swing library, and every row at -40, 25 and 125 C.
      - * the corner ``slow_1p08V_m40C`` in ``signoff/fitswing.limits.toml``
-       * ``fitswing:spec:idle_delay`` (the first bit after idle is still lost on the pi3 line at ss, -40 C)
+       * spec row ``idle_delay``: at the loop's sizes no first bit after idle is lost, and the worst is 3.55 ns
        * ``plan:liberty:slow_1p08V_m40C``
    * - 20
      - **The noise margins subtracted the receiver's whole transition width on each side.**
@@ -241,3 +241,48 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        * copy 3 of the link bench, with the coupling of the drawn rule
        * ``plan:noise:shield_residual``
        * ``plan:block:link`` (the block must apply the rule)
+
+The third table holds the findings of the sizing loop's issue: cases that its runs showed.
+
+.. list-table:: Sizing loop
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - **The receiver's sensitivity cannot be sized away.**
+       VIH - VIL of ``fitswing_rxen_1`` was 0.149 V at tt, 25 C and 0.221 V at ff, 125 C with 0.13 um channels and again with 0.5 um channels, so it follows the supply and the thresholds rather than the gain.
+       At ff the SNR needs a one-bit swing of about 0.6 V on the pi3 line, while the swing row caps the swing after eight equal bits at 0.70 of VDD.
+     - high
+     - The loop takes SNR as a constraint at every corner and reports what it misses.
+       The ff corner's SNR stays in ``signoff/pending`` with its measured value.
+     - * ``fitswing:spec:snr``
+       * ``doc/sizing.md``, results
+   * - 25
+     - **A screen at some conditions can pass a point that breaks a row at another.**
+       Neighbours are run at the watched conditions only, so a row broken elsewhere is not seen at that stage.
+     - high
+     - The best neighbour is run at every condition before it moves the search, and its worst conditions join the watched set.
+     - * ``tests/unit/test_search.cpp``, a bound broken only at an unwatched condition, and a move that adds a watched condition
+   * - 26
+     - **The receiver's loop traded the offset row for SNR at ff.**
+       With the trip point bounded only by its distance from the middle of the far-end levels, the first receiver run narrowed the PMOS pair from 0.88 um to 0.61 um and moved the trip point at tt, 25 C from 0.600 V to 0.580 V, for an SNR gain of 0.003 at ff.
+       rx_offset (0.58 V to 0.62 V at three sigma) would then fail at the mean alone.
+       A second run bounded the nominal trip point by the row less the spread measured at the start sizes, and chose 0.86 um, where signoff's own 30 samples spanned 0.574 V to 0.622 V.
+     - high
+     - The receiver's loop runs 30 mismatch samples of the receiver bench at tt for every candidate and bounds their mean less and plus three sigma by the rx_offset row.
+       Its run chose 0.84 um, 0.3 mV short of the row on the low side, because the centring bound and the row cannot both hold with the chosen driver's levels.
+     - * the bounds ``rx_offset_low`` and ``rx_offset_high`` in ``src/sizing/loop.cpp`` and their cases in ``tests/unit/test_loop_rows.cpp``
+       * ``fitswing:spec:rx_offset``
+   * - 27
+     - **Long-channel resets widen the driver.**
+       M4 at L = 10 um and M11 at L = 16 um make ``fitswing_ddcd_4`` 23.52 um wide instead of 7.68 um, because the generator draws each device as one straight gate.
+     - medium
+     - The area is reported beside the sizes.
+       Folding a long channel into series fingers belongs with the shared-diffusion work.
+     - * ``plan:layout:shared_diffusion``
+       * ``doc/layout.md``, the area table

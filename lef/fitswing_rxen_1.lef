@@ -31,8 +31,8 @@ MACRO fitswing_rxen_1
     PORT
       LAYER Metal1 ;
         RECT 1.215 0.61 1.425 1.22 ;
-        RECT 0.705 2.32 0.915 3.16 ;
-        RECT 0.705 1.01 0.915 2.53 ;
+        RECT 0.705 2.36 0.915 3.16 ;
+        RECT 0.705 1.01 0.915 2.57 ;
         RECT 0.705 1.01 1.425 1.22 ;
     END
   END Y
@@ -42,10 +42,10 @@ MACRO fitswing_rxen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 2.32 0.405 3.16 ;
-        RECT 1.215 2.32 1.425 3.16 ;
-        RECT 0.195 2.32 0.405 3.78 ;
-        RECT 1.215 2.32 1.425 3.78 ;
+        RECT 0.195 2.36 0.405 3.16 ;
+        RECT 1.215 2.36 1.425 3.16 ;
+        RECT 0.195 2.36 0.405 3.78 ;
+        RECT 1.215 2.36 1.425 3.78 ;
         RECT 0 3.56 1.92 4 ;
     END
   END VDD

@@ -6,12 +6,12 @@ fitswing is a standard-cell library for IHP SG13G2 at 1.2 V built around the Dyn
 
 | cell | size (um) | site | pins | function |
 |---|---|---|---|---|
-| fitswing_ddcd_4 | 7.68 x 7.56 | CoreSiteDouble | A, X, VDD, VSS | X = A, reduced swing |
+| fitswing_ddcd_4 | 23.52 x 7.56 | CoreSiteDouble | A, X, VDD, VSS | X = A, reduced swing |
 | fitswing_rxen_1 | 1.92 x 3.78 | CoreSite | A, EN, Y, VDD, VSS | Y = !(A & EN) |
 
 The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The other cells of the first release (DDCD drives 2 and 8, the receiver at drive 2 and the reference buffers) are listed in `signoff/pending` until they are built, and so is everything else of the plan that does not exist yet.
 
-`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. The device sizes in `cells/sizes.toml` are start values from the schematic-level decks in `benches/start/`, not yet sized on extracted netlists. The layout style is described in `doc/layout.md`.
+`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. The device sizes in `cells/sizes.toml` come from the sizing loop, which ran the link bench on each candidate's Magic extraction (`doc/sizing.md`). Long channels on the resets M4 and M11 widen the swing at the cold corners, and they make the driver three times as wide as before. The layout style is described in `doc/layout.md`.
 
 ## Line ranges and routing
 
@@ -19,15 +19,15 @@ A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends o
 
 | cell | working range | low-swing range | from |
 |---|---|---|---|
-| fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm | `signoff sim signoff/fitswing.toml link --at line_um=...` at the start sizes, summarised by `python3 benches/ranges.py` (`doc/link.md`) |
+| fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm, held at 5.75 mm only | `make ranges` with the loop's driver (`doc/sizing.md`), on a 0.25 mm grid from 4.5 mm to 6 mm |
 
-The long end of the working range is set by the first bit after idle at ss, 1.08 V, -40 C, and the short end of the low-swing range by the swing at ff, 1.32 V, 125 C. Both are on the 0.25 mm grid of the scan.
+At the loop's sizes every row but the swing rows holds from 0 to 5.75 mm, and no edge is lost up to 10 mm. At 6 mm the SNR at ff, -40 C falls to 0.98. The swing after eight equal bits exceeds 0.70 of VDD below 5.75 mm (0.723 at 5.25 mm, ss, 125 C), so the stated short end of the low-swing range is a miss in `signoff/pending`.
 
 A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 131 mV at 2 um spacing and by 71 mV at 4 um, more than the noise margins hold (`doc/link.md`, "Low-swing routing rule").
 
 ## Specification rows
 
-The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. Every row holds at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches, the noise budget of equation 3 and the results at the start sizes. The start sizes miss the noise margins and the SNR on the pi3 line and at the long end of the working range, and lose the first bit after idle on the pi3 line at ss, -40 C. These misses stand in `signoff/pending` with their values until the sizing loop closes them.
+The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. Every row holds at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. The noise margins, the delays and the first bit after idle now hold everywhere. The SNR on the pi3 line at ff (0.91), the swing on 5.25 mm at ss and at ff, 125 C (up to 0.723) and the receiver's offset (0.5797 V at three sigma, against 0.58 V) still miss, and stand in `signoff/pending` with their values.
 
 ## Building
 
@@ -40,7 +40,9 @@ Two commands, from the repository's root:
 
 `make views` copies the freshly built LEF, schematics and Verilog models over the committed ones in `lef/`, `cells/` and `verilog/`. Signoff's rebuilt check fails while they differ.
 
-The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the views, and `fitswing netlist CELL` prints a schematic. `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing sizes file or a garbled one stops the tool with a message before it writes anything.
+`make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_ddcd_4 --write`, then `fitswing size fitswing_rxen_1 --write` on the driver's new sizes, then `make views` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
+
+The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the views, and `fitswing netlist CELL` prints a schematic. `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
 
 ## What the project needs
 

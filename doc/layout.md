@@ -8,7 +8,7 @@ A device is drawn as a diffusion strip of fingers of one width, with the gates a
 
 Source and drain straps are 0.21 um wide, so that a Via1 can land on any of them, and a strap over a single contact grows away from the pads to meet M1.d. Straps of VSS and VDD run straight to their rail. Facing regions of one net in neighbouring columns are bridged on Metal1.
 
-Different devices do not share diffusion yet, even where their nets would allow it. This is the main reason for the DDCD's area, and the first place to gain it back.
+Different devices do not share diffusion yet, even where their nets would allow it, and a long channel is drawn as one straight gate. M4 (L = 10 um) and M11 (L = 16 um) alone set most of the DDCD's width, so folding long channels and sharing diffusion are the first places to gain area back.
 
 ## Wiring
 
@@ -20,8 +20,8 @@ The DDCD is two rows tall. The lower row holds half of M1, the GN helpers (M2 to
 
 | cell | area (um2) | from |
 |---|---|---|
-| fitswing_ddcd_4 | 58.06 | `signoff run signoff/fitswing.toml`, figure fitswing_ddcd_4.area_um2 |
+| fitswing_ddcd_4 | 177.81 | `signoff run signoff/fitswing.toml`, figure fitswing_ddcd_4.area_um2, at the loop's sizes (58.06 at the start sizes) |
 | fitswing_rxen_1 | 7.26 | the same run, fitswing_rxen_1.area_um2 |
 | sg13g2_buf_8 | 23.59 | the kit's LEF, SIZE 6.24 BY 3.78 |
 
-The same run gives 13.8 fF of extracted wiring capacitance for fitswing_ddcd_4 and 1.4 fF for fitswing_rxen_1 (figures wiring_fF).
+The same run gives 25.8 fF of extracted wiring capacitance for fitswing_ddcd_4 (13.8 fF at the start sizes) and 1.4 fF for fitswing_rxen_1 (figures wiring_fF).

@@ -103,6 +103,8 @@ ngspice's own `meas` of the same sweep agrees with the post-processing to 1 uV.
 
 ## Supported line ranges of fitswing_ddcd_4
 
+This section and the next record the start sizes of `fitswing_ddcd_4`, before the sizing loop. The ranges and results at the loop's sizes are in `doc/sizing.md`.
+
 The ranges come from `signoff sim signoff/fitswing.toml link --at line_um=0,500,1000,2000,3000,4000,6000,8000,10000,14000,20000`, then `--at line_um=-1,4500,5000,5500` and `--at line_um=5250,5750`, summarised by `python3 benches/ranges.py`, at the start sizes of `cells/sizes.toml`. Each line ran at the four corners and at -40, 25 and 125 C. The worst value over those twelve runs is shown.
 
 | line | edges lost | least floor | greatest ceiling | greatest swing |
