@@ -286,3 +286,11 @@ The third table holds the findings of the sizing loop's issue: cases that its ru
        Folding a long channel into series fingers belongs with the shared-diffusion work.
      - * ``plan:layout:shared_diffusion``
        * ``doc/layout.md``, the area table
+   * - 28
+     - **The link bench hides the cost of the driver's input.**
+       A is driven from an ideal source, so the energy and the delay of charging A are in no figure.
+       The long resets of the chosen sizes put about 250 fF on A (299 fC a rising edge at tt, against 9.9 fC at the start sizes), 0.36 pJ an edge from A's driver against the 0.150 pJ a bit that the objective counts.
+     - high
+     - The link bench drives A through a kit gate and counts that gate's supply in the energy, and the loop runs again on it.
+     - * ``plan:sizing:input_load``
+       * ``benches/input_charge.sp`` and ``doc/sizing.md``, costs that no row bounds

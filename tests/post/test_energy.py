@@ -114,6 +114,7 @@ class Receiver(unittest.TestCase):
 
 SECOND_READINGS = """
 meas tran peak_sim_a min i(vdrv1) from=50n to=410n
+meas tran peak_back_sim_a max i(vdrv1) from=50n to=410n
 meas tran charge_sim_c integ i(vdrv1) from=230n to=410n
 """
 
@@ -146,8 +147,9 @@ class DriverLink(unittest.TestCase):
         self.assertTrue(within(measured, expected), f"{measured:.4g} pJ against {expected:.4g} pJ")
 
     def test_peak_current_against_ngspice(self):
-        self.assertAlmostEqual(self.figures["peak_vdd_ma"], -self.reading("peak_sim_a") * 1e3,
-                               delta=0.01 * self.figures["peak_vdd_ma"])
+        # The peak is a magnitude, and at the loop's sizes the largest current flows back into the supply.
+        expected = max(-self.reading("peak_sim_a"), self.reading("peak_back_sim_a")) * 1e3
+        self.assertAlmostEqual(self.figures["peak_vdd_ma"], expected, delta=0.01 * self.figures["peak_vdd_ma"])
 
     def test_driver_energy_against_ngspice(self):
         # The measured cycle is the second 18-bit pattern, 230 ns to 410 ns.

@@ -11,7 +11,7 @@ fitswing is a standard-cell library for IHP SG13G2 at 1.2 V built around the Dyn
 
 The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The other cells of the first release (DDCD drives 2 and 8, the receiver at drive 2 and the reference buffers) are listed in `signoff/pending` until they are built, and so is everything else of the plan that does not exist yet.
 
-`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. The device sizes in `cells/sizes.toml` come from the sizing loop, which ran the link bench on each candidate's Magic extraction (`doc/sizing.md`). Long channels on the resets M4 and M11 widen the swing at the cold corners, and they make the driver three times as wide as before. The layout style is described in `doc/layout.md`.
+`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. The device sizes in `cells/sizes.toml` come from the sizing loop, which ran the link bench on each candidate's Magic extraction (`doc/sizing.md`). Long channels on the resets M4 and M11 widen the swing at the cold corners. They make the driver three times as wide as before and put about 250 fF on A, a cost that the link bench does not count yet (`doc/sizing.md`). The layout style is described in `doc/layout.md`.
 
 ## Line ranges and routing
 

@@ -109,5 +109,14 @@ No edge was lost on any line. Every row but the swing rows now holds from 0 to 5
 
 ## Costs that no row bounds
 
+The largest cost is on the input. The link bench drives A from an ideal source, so neither the energy nor the delay of charging A is counted, and the long resets put their whole gate area on A. `fitswing sim benches/input_charge.sp --corner typ_1p20V_25C` on `fitswing extract` of each sizing gives:
+
+| sizes | charge drawn by A on a rising edge | as a capacitance at 1.2 V |
+|---|---|---|
+| start sizes of the link-bench issue | 9.9 fC | 8.3 fF |
+| chosen sizes | 299 fC | 250 fF |
+
+At 1.2 V that is 0.36 pJ from A's driver on every rising edge, more than the 0.150 pJ a bit that the objective counts, and a kit gate driving 250 fF is slow. The chosen sizes therefore meet the rows on a bench that hides their main cost, and the objective's improvement from 0.89 to 0.42 pJ ns does not hold for a real driver of A. The link bench must drive A through a kit gate before the loop runs again (`plan:sizing:input_load` in `signoff/pending`, row 28 of `doc/design_review.rst`).
+
 - Area: `fitswing_ddcd_4` grew from 7.68 um to 23.52 um wide (58.06 um2 to 177.81 um2), because M4 (L = 10 um) and M11 (L = 16 um) are drawn as single straight gates.
 - Peak supply current: 1.76 mA at tt, 25 C on the pi3 line (`peak_vdd_ma` of the same tt run).
