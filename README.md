@@ -56,16 +56,16 @@ The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] 
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit 0d7ec2e on 2026-12-19 (8 cores):
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit 5116127 on 2026-12-20 (8 cores):
 
 | step | time |
 |---|---|
-| Debian packages (already present) | 7 s |
-| make: the tool, the cells and their views | 55 s |
-| make check: unit tests, post-processing tests with ngspice, coupling bench | 23 s |
-| make check: signoff run, spec rows (36 link runs and 39 receiver runs) | 203 s |
-| make check: signoff run, faults (the M2 fault rebuilds the tool and reruns low_floor) | 403 s |
-| make check: signoff run, drc, lvs, abutment and the other checks | 4 s beyond the two above, beside which they run |
-| total | 695 s |
+| Debian packages (already present) | 5 s |
+| make: the tool, the cells and their views | 68 s |
+| make check: unit tests, post-processing tests with ngspice, coupling bench, extraction match, the two-evaluation loop (110 s of it) | 111 s |
+| make check: signoff run, spec rows (36 link runs and 39 receiver runs) | 184 s |
+| make check: signoff run, faults (each fault rebuilds the tool and reruns its row) | 436 s |
+| make check: signoff run, drc, lvs, abutment and the other checks | 9 s beyond the two above, beside which they run |
+| total | 813 s |
 
 A link run takes 20 to 50 s of one core. The time on two cores has not been measured yet (`plan:ci:step_times`).
