@@ -13,6 +13,7 @@
 
 #include "cells/library.hpp"
 #include "cells/sizes.hpp"
+#include "files/files.hpp"
 #include "simulation/runner.hpp"
 #include "sizing/extraction.hpp"
 #include "sizing/loop.hpp"
@@ -58,12 +59,9 @@ std::vector<std::string> chosen_cells(const std::vector<std::string>& asked) {
     return asked;
 }
 
-void write_text(const fs::path& path, const std::string& text) {
+void write_new_text(const fs::path& path, const std::string& text) {
     fs::create_directories(path.parent_path());
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
+    write_text(path, text);
 }
 
 int build(const Options& options) {
@@ -87,7 +85,7 @@ int build(const Options& options) {
     }
 
     for (const auto& [path, text] : texts)
-        write_text(path, text);
+        write_new_text(path, text);
     for (const auto& view : views) {
         fs::create_directories(out / "gds");
         write_gds_file((out / "gds" / (view.layout.name + ".gds")).string(), view.layout.name, {view.layout});

@@ -17,7 +17,6 @@
 #include <sstream>
 #include <thread>
 
-
 #include <fmt/format.h>
 
 namespace fitswing {

@@ -367,14 +367,11 @@ SearchResult size_cell(const SizingOptions& options) {
     // EVALUATION
     std::map<GridPoint, fs::path> netlists;
     std::map<GridPoint, std::string> broken;  // points whose extraction failed
+    // A finger's width must stay on the 5 nm grid, whichever knob set the width or the fingers.
     auto legal = [&](const GridPoint& point) {
-        for (std::size_t k = 0; k < point.size(); ++k)
-            if (grid.knobs[k].part == Part::width)
-                for (const auto& device : grid.knobs[k].devices) {
-                    auto fingers = sizes.at(options.cell).device(device).fingers;
-                    if (grid.knobs[k].values[static_cast<std::size_t>(point[k])] % (5 * fingers) != 0)
-                        return false;
-                }
+        for (const auto& [name, size] : sizes_at(grid, sizes.at(options.cell), point).devices)
+            if (size.width % (5 * size.fingers) != 0)
+                return false;
         try {
             view_at(point);
             return true;
