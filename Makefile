@@ -2,9 +2,9 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 TOOL := $(BUILD)/tool/fitswing
 
-.PHONY: all tool cells views size ranges test signoff check clean
+.PHONY: all tool cells views extract characterise library size ranges test signoff check clean
 
-all: cells
+all: characterise
 
 tool:
 	cmake -S . -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=RelWithDebInfo
@@ -13,10 +13,30 @@ tool:
 cells: tool
 	$(TOOL) build --sizes cells/sizes.toml --out $(BUILD)
 
-# Copies the fresh LEF, schematics and models over the committed ones; signoff's rebuilt check compares them.
+# Copies the fresh LEF and schematics over the committed ones; signoff's rebuilt check compares them.
 views: cells
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/spice/*.spice cells/
+
+# The netlists that signoff simulates, which the characteriser simulates too.
+extract: cells
+	signoff extract signoff/fitswing.toml
+
+# The layouts follow from the tool and the sizes alone, so a stamp on those keeps a second make from
+# characterising again.
+STAMP := $(BUILD)/characterise/done
+
+characterise: cells
+	$(MAKE) $(STAMP)
+
+$(STAMP): $(TOOL) cells/sizes.toml
+	signoff extract signoff/fitswing.toml
+	$(TOOL) characterise --jobs $(JOBS) --out $(BUILD)
+	touch $@
+
+# Copies the fresh Liberty and Verilog models over the committed ones.
+library: characterise
+	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
 # The sizing loop, outside CI: the driver, then the receiver on the driver's new sizes, then the views and the
@@ -25,6 +45,7 @@ size: tool
 	$(TOOL) size fitswing_ddcd_4 --write --jobs $(JOBS)
 	$(TOOL) size fitswing_rxen_1 --write --jobs $(JOBS)
 	$(MAKE) views
+	$(MAKE) library
 	$(MAKE) ranges
 
 RANGE_LINES := 0,1000,2000,3000,4000,4500,5000,5250,5500,5750,6000,7000,8000,10000
@@ -33,10 +54,10 @@ ranges: cells
 	signoff sim signoff/fitswing.toml link --at line_um=-1,$(RANGE_LINES)
 	python3 benches/ranges.py | tee $(BUILD)/ranges.md
 
-test: cells
+test: characterise
 	cd $(BUILD)/tool && ctest --output-on-failure -j $(JOBS)
 
-signoff: cells
+signoff: characterise
 	signoff run signoff/fitswing.toml
 
 check: test signoff

@@ -294,3 +294,70 @@ The third table holds the findings of the sizing loop's issue: cases that its ru
      - The link bench drives A through a kit gate and counts that gate's supply in the energy, and the loop runs again on it.
      - * ``plan:sizing:input_load``
        * ``benches/input_charge.sp`` and ``doc/sizing.md``, costs that no row bounds
+
+The fourth table holds the findings of the characterisation's issue, from its runs and from signoff's arcs check on the first libraries.
+
+.. list-table:: Characterisation
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - **The early views do not bound the line's fastest edge.**
+       On the pi3 lane the early path in OpenSTA is 2.60 ns at tt against a least bench delay of 1.72 to 1.89 ns, and 2.28 ns against 1.41 ns at ff, -40 C.
+       After a single bit the far end is still near the trip point, so the return edge needs little of the wire's delay, which a bare-load NLDM table cannot express.
+       A hold check on these views passes a capture that the line fails.
+     - high
+     - The gap is measured at every corner and temperature and listed.
+       Until the block's constraints carry it, a lane's hold check needs an early derate of at most 0.6 on its cells and wire.
+     - * ``tests/sta/lane.py`` and ``tests:sta_lane:early:*``
+       * ``plan:block:lane_hold_derate``
+       * ``doc/characterisation.md``, the lane
+   * - 30
+     - **signoff drives a pin with stated levels on a ramp five times longer than the library's thresholds say.**
+       It takes the 45 % and 55 % slew thresholds as shares of the stated levels for the receiver's A, but as shares of VDD for X, and OpenSTA hands X's slew to A unchanged.
+       At typ, 6 ns and 20 fF the receiver's rise delay is 0.823 ns on our ramp and 1.471 ns on signoff's.
+     - medium
+     - The library takes every threshold as a share of VDD, as OpenSTA does.
+       The 23 arcs items from A and the one energy item that signoff's ramp changes are 'tool:' rows, and our own simulation of the middle grid point stands in.
+     - * ``tests/characterise/receiver_a.py``
+       * ``fitswing:arcs:fitswing_rxen_1/*/delay/A-Y/*`` and the slew and energy rows
+   * - 31
+     - **A DDCD keeps drawing supply current for nanoseconds after X has switched.**
+       At ss, 125 C, 1 fF the fall still draws 1.3 uW 15 ns later, so a rise and a fall take 89.8 fJ over a 10 ns bit and 36.7 fJ over the first 1 ns.
+       signoff's energy window follows the table's delays and reads 26.8 fJ.
+     - medium
+     - Internal energy is counted over one bit of the link, 10 ns, and the DC power of each state is taken out.
+       The slow corner's energy item is a 'tool:' row.
+     - * ``tests/characterise/energy.py``
+       * ``fitswing:arcs:fitswing_ddcd_4/slow_1p08V_125C/energy/X``
+   * - 32
+     - **The default solver tolerance misreads a 10 % slew band.**
+       With ``reltol=1e-3`` the receiver's EN slew at 174 ps and 10 fF read 99 ps against 78 ps at ``reltol=1e-5``, 28 % apart, and signoff's arcs check failed delay and slew items from EN and X by 6 % to 30 %.
+     - medium
+     - The characteriser runs gear integration at ``reltol=1e-5``, at about twice the time.
+     - * signoff's arcs check, every item from EN and X
+   * - 33
+     - **An edge's internal energy changes sign with the input's gate charge.**
+       ``fitswing_ddcd_4`` has 0.24 pF on A, whose charge flows back through VDD on the rising edge: at typ a rise takes -101 fJ and a fall 233 fJ from VDD at the least slew and load.
+     - low
+     - ``rise_power`` and ``fall_power`` each hold the mean of the rise and the fall, whose sum is the cycle's internal energy.
+     - * ``tests/characterise/energy.py``, per edge and summed
+   * - 34
+     - **The one-bit run-up is not the fastest state at heavy loads.**
+       At tt and 0.35 pF a DDCD edge started 10 ns after the opposite edge is 8.5 % slower than one from the DC operating point.
+     - medium
+     - The early tables take the least over both starts at every temperature of the corner.
+     - * ``tests/characterise/early_point.py``
+       * ``tests/characterise/start_state.py``, the heavy load
+   * - 35
+     - **The flow test cannot show that dont_use keeps our cells out of synthesis.**
+       With the attribute removed from a copy, neither abc nor the resizer picked a fitswing cell in the probe design, so only OpenROAD's list of usable buffers (which then holds ``fitswing_ddcd_4``) shows the attribute's effect.
+     - low
+     - The probe run is kept, and its weakness listed.
+     - * ``tests/flow/dont_use.sh``
+       * ``tests:dont_use_synthesis_probe``

@@ -53,6 +53,11 @@ expect_refusal unsized_cell "sizes only" size fitswing_nocell_1
 expect_refusal garbled_limits "limits file" size fitswing_ddcd_4 --grid "$cases/grid_short.toml" --limits "$cases/sizes_garbled.toml"
 expect_refusal limits_without_line "needs at.line_um" size fitswing_ddcd_4 --grid "$cases/grid_short.toml" --limits "$cases/limits_no_line.toml"
 
+# CHARACTERISATION
+expect_refusal characterise_unknown_cell "unknown cell" characterise fitswing_nocell_1
+expect_refusal characterise_no_netlists "no such netlist" characterise --netlists "$cases/no_such_folder"
+expect_refusal characterise_garbled_sizes "line 1" characterise --sizes "$cases/sizes_garbled.toml"
+
 # The same command with good inputs must write its views, or the refusals above prove nothing.
 if "$tool" build --sizes cells/sizes.toml --out "$work/good" > /dev/null 2>&1 && [ -s "$work/good/gds/fitswing_rxen_1.gds" ]; then
     echo "ok   good_inputs: views written"

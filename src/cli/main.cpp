@@ -13,6 +13,7 @@
 
 #include "cells/library.hpp"
 #include "cells/sizes.hpp"
+#include "characterise/characterise.hpp"
 #include "files/files.hpp"
 #include "simulation/runner.hpp"
 #include "sizing/extraction.hpp"
@@ -22,7 +23,6 @@
 #include "writers/lef.hpp"
 #include "writers/shapes_json.hpp"
 #include "writers/spice.hpp"
-#include "writers/verilog.hpp"
 
 namespace fs = std::filesystem;
 using namespace fitswing;
@@ -79,7 +79,6 @@ int build(const Options& options) {
         const std::string& name = view.layout.name;
         texts[out / "lef" / (name + ".lef")] = lef_macro(view, tech);
         texts[out / "spice" / (name + ".spice")] = spice_subckt(view.schematic, tech);
-        texts[out / "verilog" / (name + ".v")] = verilog_model(view);
         if (options.shapes)
             texts[out / "shapes" / (name + ".json")] = shapes_json(view.layout).dump(1) + "\n";
     }
@@ -185,7 +184,7 @@ int main(int argc, char** argv) {
     };
 
     auto* cells = app.add_subcommand("cells", "list the cells of the library");
-    auto* build_command = app.add_subcommand("build", "write GDS, LEF, SPICE schematics and Verilog models");
+    auto* build_command = app.add_subcommand("build", "write GDS, LEF and SPICE schematics");
     add_common(build_command);
     build_command->add_option("--out", options.out, "output folder")->capture_default_str();
     build_command->add_flag("--shapes", options.shapes, "also write each cell's shape list as JSON");
@@ -225,6 +224,19 @@ int main(int argc, char** argv) {
     size_command->add_option("--out", sizing.out, "output folder, one folder a cell")->capture_default_str();
     size_command->add_flag("--write", sizing.write, "put the chosen sizes into the sizes file");
 
+    CharacteriseOptions characterising;
+    characterising.jobs = sim_options.jobs;
+    auto* characterise_command =
+        app.add_subcommand("characterise", "write the low-swing Liberty and the Verilog models from ngspice runs");
+    characterise_command->add_option("cells", characterising.cells, "cells to characterise (default: every cell)");
+    characterise_command->add_option("--sizes", characterising.sizes, "device sizes (TOML), for the area")
+        ->capture_default_str();
+    characterise_command->add_option("--netlists", characterising.netlists, "folder of the extracted netlists")
+        ->capture_default_str();
+    characterise_command->add_option("--jobs", characterising.jobs, "runs at a time")->capture_default_str();
+    characterise_command->add_option("--out", characterising.out, "output folder: lib/, verilog/, characterise/")
+        ->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -241,6 +253,11 @@ int main(int argc, char** argv) {
             return simulate(sim_options, vdd->count() > 0, temperature->count() > 0);
         if (extract_command->parsed())
             return extract(options, extract_folder);
+        if (characterise_command->parsed()) {
+            chosen_cells(characterising.cells);
+            characterise(characterising);
+            return 0;
+        }
         if (size_command->parsed()) {
             if (evaluations_option->count() > 0)
                 sizing.evaluations = evaluations;

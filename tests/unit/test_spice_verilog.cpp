@@ -1,3 +1,4 @@
+#include <cmath>
 #include <stdexcept>
 #include <string>
 
@@ -108,6 +109,16 @@ TEST_CASE("a functional model without supplies", "[verilog]") {
         "endmodule\n"
         "`endcelldefine\n";
     CHECK(verilog_model(probe_view()) == expected);
+}
+
+TEST_CASE("path delays go into a specify block, and a path to a pin that is not there fails", "[verilog]") {
+    std::string text = verilog_model(probe_view(), {{"A", "Y", 0.25, 0.3125}, {"EN", "Y", 0.1, 0.2}});
+    CHECK_THAT(text, ContainsSubstring("\t\t(A => Y) = (0.250, 0.312);\n"));
+    CHECK_THAT(text, ContainsSubstring("\t\t(EN => Y) = (0.100, 0.200);\n\tendspecify\n"));
+    CHECK_THAT(text, ContainsSubstring("path delays from the typical Liberty"));
+    CHECK_THROWS_WITH(verilog_model(probe_view(), {{"B", "Y", 0.1, 0.1}}), ContainsSubstring("no path from input B"));
+    CHECK_THROWS_WITH(verilog_model(probe_view(), {{"Y", "A", 0.1, 0.1}}), ContainsSubstring("no path"));
+    CHECK_THROWS_WITH(verilog_model(probe_view(), {{"A", "Y", std::nan(""), 0.1}}), ContainsSubstring("not a number"));
 }
 
 TEST_CASE("outputs come before inputs whatever the port order", "[verilog]") {

@@ -1,0 +1,3 @@
+* ports only
+.subckt fitswing_ddcd_4 A X VDD VSS
+.ends

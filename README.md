@@ -35,19 +35,26 @@ Two commands, from the repository's root:
 
 | command | does |
 |---|---|
-| `make` | builds the tool and writes every cell's GDS, LEF, schematic and Verilog model under `build/` |
-| `make check` | runs the unit tests (ctest) and then `signoff run signoff/fitswing.toml` on what `make` built |
+| `make` | builds the tool, writes every cell's GDS, LEF and schematic under `build/`, extracts the cells with `signoff extract` and characterises them into `build/lib` and `build/verilog` |
+| `make check` | runs the unit tests and the characterisation tests (ctest) and then `signoff run signoff/fitswing.toml` on what `make` built |
 
-`make views` copies the freshly built LEF, schematics and Verilog models over the committed ones in `lef/`, `cells/` and `verilog/`. Signoff's rebuilt check fails while they differ.
+`make views` copies the freshly built LEF and schematics over the committed ones in `lef/` and `cells/`, and `make library` the Liberty and Verilog models into `lib/` and `verilog/`. Signoff's rebuilt check fails while they differ. The characterisation runs again only when the tool or `cells/sizes.toml` is newer than its last run.
 
-`make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_ddcd_4 --write`, then `fitswing size fitswing_rxen_1 --write` on the driver's new sizes, then `make views` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
+`make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_ddcd_4 --write`, then `fitswing size fitswing_rxen_1 --write` on the driver's new sizes, then `make views`, `make library` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
 
-The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the views, and `fitswing netlist CELL` prints a schematic. `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
+The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the layout views, and `fitswing netlist CELL` prints a schematic. `fitswing characterise [CELL ...] --netlists build/extracted --out build` writes the low-swing Liberty at four corners, its early views and the Verilog models (`doc/characterisation.md`). `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
+
+## Liberty and timing
+
+`lib/fitswing_ls_CORNER.lib` holds the late views of both cells at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, the corner where a DDCD is slowest. `lib/fitswing_ls_CORNER_early.lib` holds the early views for `read_liberty -min`. Delays are taken at 50 % of VDD and slews between 45 % and 55 % of VDD, stated as 20 % to 80 % equivalents. Every cell is `dont_use`, so a design instantiates them by name. `max_capacitance` on X is 1.0045 pF, the long end of the working range, and `max_transition` on the receiver's A is 40 ns.
+
+On the pi3 lane, OpenSTA with the late views is within 5.2 % of the link bench's first bit after idle at every corner. The early views do not bound the line's fastest edge (37 % to 62 % slow at tt and ff), because a bare-load table cannot hold the line's state after a single bit. A hold check across a low-swing lane therefore needs an early derate of at most 0.6 on the lane's cells and wire. `doc/characterisation.md` has the table and the checks that signoff's arcs check cannot make for these cells.
 
 ## What the project needs
 
 - Debian packages: cmake, g++, make, catch2, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev, python3. `.ci/run` installs them. The post-processing of the benches uses Python's standard library alone.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic, netgen, KLayout and ngspice, and `$PYTHON_EXE` pointing at a Python with the `klayout` module (the GDS read-back test and the coupling bench use it).
+- OpenSTA (`sta`), Yosys and OpenROAD for the lane and flow tests, and OpenROAD-flow-scripts in `$FLOW_HOME` for the ihp-sg13g2 platform's wire values.
 - `signoff`, the sign-off command of this machine. `make check` runs it, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing check is on the pending list, so the library is not yet signed off.
 
 ## Open items
