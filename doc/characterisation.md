@@ -82,9 +82,11 @@ The late views time the first bit after idle within 5.2 % at every corner. The e
 
 ## Run time
 
+Both runs were made on 2026-12-20 on this tree's netlists and wrote the same eight files byte for byte.
+
 | run | cores | time |
 |---|---|---|
 | `fitswing characterise --jobs 8`, 204 decks | 8 | 3 min 50 s (26.4 CPU-minutes) |
-| `taskset -c 0,1 fitswing characterise --jobs 2` | 2 | see the README |
+| `taskset -c 0,1 fitswing characterise --jobs 2` | 2 | 13 min 47 s (26.7 CPU-minutes) |
 
-The plan's budget in "Build and CI" was 8 minutes on 8 cores and 26 minutes on 2 for both views. The early views cost more than planned because each of their 49 run-up decks of the DDCD simulates a 10 ns bit at the tight tolerance that the slews need.
+The plan's budget in "Build and CI" was 8 minutes on 8 cores and 26 minutes on 2 for both views, and both runs are inside it. Every instance of an early deck simulates its own run-up, so the plan's run-up shared by the slew points of a load is not built (`plan:characterise:shared_run_up`), and each of the 49 run-up decks of the DDCD simulates a 10 ns bit at the tight tolerance that the slews need.
