@@ -416,7 +416,6 @@ void characterise(const CharacteriseOptions& options) {
         ports[name] = subckt_ports(read_text(netlists[name]), name);
         specs[name] = spec;
         for (const auto& corner : library_corners()) {
-            std::vector<TableCondition> late = {corner.late};
             for (const auto& arc : spec.arcs)
                 for (std::size_t slew = 0; slew < drive(spec, arc.related).slews.size(); ++slew) {
                     add_arc_job(spec, arc.related, corner.late, false, slew);

@@ -18,7 +18,7 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 // A straight ramp from 'from' to 'to' volts between t0 and t1, on a time axis of 10 ps steps from 0 to 'stop'.
-std::vector<double> ramp(const std::vector<double>& time, double t0, double t1, double from, double to) {
+std::vector<double> ramp_of(const std::vector<double>& time, double t0, double t1, double from, double to) {
     std::vector<double> values;
     for (double t : time) {
         double share = std::clamp((t - t0) / (t1 - t0), 0.0, 1.0);
@@ -66,7 +66,7 @@ TEST_CASE("garbled wrdata fails", "[measure]") {
 
 TEST_CASE("a crossing is interpolated and taken in its direction only", "[measure]") {
     std::vector<double> time = axis(4e-9);
-    std::vector<double> up = ramp(time, 1e-9, 2e-9, 0.0, 1.2);
+    std::vector<double> up = ramp_of(time, 1e-9, 2e-9, 0.0, 1.2);
     CHECK(crossing_time(time, up, 0.6, Edge::rise, 0.0) == Approx(1.5e-9).epsilon(1e-9));
     CHECK_THROWS_WITH(crossing_time(time, up, 0.6, Edge::fall, 0.0), ContainsSubstring("never falls"));
     CHECK_THROWS_WITH(crossing_time(time, up, 0.6, Edge::rise, 1.6e-9), ContainsSubstring("never rises"));
@@ -74,15 +74,15 @@ TEST_CASE("a crossing is interpolated and taken in its direction only", "[measur
 
 TEST_CASE("a signal just short of a level never crosses it, and one just past does", "[measure]") {
     std::vector<double> time = axis(4e-9);
-    CHECK_THROWS(crossing_time(time, ramp(time, 1e-9, 2e-9, 0.0, 0.5999), 0.6, Edge::rise, 0.0));
-    CHECK(crossing_time(time, ramp(time, 1e-9, 2e-9, 0.0, 0.6001), 0.6, Edge::rise, 0.0) ==
+    CHECK_THROWS(crossing_time(time, ramp_of(time, 1e-9, 2e-9, 0.0, 0.5999), 0.6, Edge::rise, 0.0));
+    CHECK(crossing_time(time, ramp_of(time, 1e-9, 2e-9, 0.0, 0.6001), 0.6, Edge::rise, 0.0) ==
           Approx(2e-9).epsilon(1e-3));
 }
 
 TEST_CASE("the first crossing after the start is taken, not an earlier one", "[measure]") {
     std::vector<double> time = axis(6e-9);
-    std::vector<double> pulse = ramp(time, 1e-9, 1.1e-9, 0.0, 1.2);
-    std::vector<double> back = ramp(time, 3e-9, 3.1e-9, 0.0, 1.2);
+    std::vector<double> pulse = ramp_of(time, 1e-9, 1.1e-9, 0.0, 1.2);
+    std::vector<double> back = ramp_of(time, 3e-9, 3.1e-9, 0.0, 1.2);
     for (std::size_t i = 0; i < time.size(); ++i)
         pulse[i] -= back[i];
     CHECK(crossing_time(time, pulse, 0.6, Edge::rise, 0.0) == Approx(1.05e-9).epsilon(1e-6));
@@ -94,7 +94,7 @@ TEST_CASE("the first crossing after the start is taken, not an earlier one", "[m
 
 TEST_CASE("the integral of a ramp is its area, and an interval outside the axis fails", "[measure]") {
     std::vector<double> time = axis(4e-9);
-    std::vector<double> up = ramp(time, 1e-9, 2e-9, 0.0, 1.0);
+    std::vector<double> up = ramp_of(time, 1e-9, 2e-9, 0.0, 1.0);
     CHECK(integral(time, up, 0.0, 4e-9) == Approx(2.5e-9).epsilon(1e-9));
     CHECK(integral(time, up, 1.005e-9, 1.995e-9) == Approx(0.495e-9).epsilon(1e-6));
     CHECK_THROWS_WITH(integral(time, up, 0.0, 4.1e-9), ContainsSubstring("not inside"));
@@ -106,9 +106,9 @@ TEST_CASE("the integral of a ramp is its area, and an interval outside the axis 
 
 TEST_CASE("delay and slew of a straight output ramp", "[measure]") {
     std::vector<double> time = axis(8e-9);
-    std::vector<double> input = ramp(time, 1e-9, 2e-9, 0.0, 1.2);
+    std::vector<double> input = ramp_of(time, 1e-9, 2e-9, 0.0, 1.2);
     // The output falls from 1.2 V to 0 over 2 ns starting at 2 ns: 50 % at 3 ns, 45 % to 55 % in 0.2 ns.
-    std::vector<double> output = ramp(time, 2e-9, 4e-9, 1.2, 0.0);
+    std::vector<double> output = ramp_of(time, 2e-9, 4e-9, 1.2, 0.0);
     EdgeTiming timing = edge_timing(time, input, Edge::rise, output, Edge::fall, 1.2, Thresholds{}, 0.5e-9);
     CHECK(timing.delay == Approx(1.5e-9).epsilon(1e-6));
     CHECK(timing.slew == Approx(1.2e-9).epsilon(1e-6));
@@ -116,12 +116,12 @@ TEST_CASE("delay and slew of a straight output ramp", "[measure]") {
 
 TEST_CASE("an output that ends short of the far slew threshold fails, and one just past passes", "[measure]") {
     std::vector<double> time = axis(8e-9);
-    std::vector<double> input = ramp(time, 1e-9, 2e-9, 0.0, 1.2);
+    std::vector<double> input = ramp_of(time, 1e-9, 2e-9, 0.0, 1.2);
     double far = 0.45 * 1.2;
-    CHECK_THROWS_WITH(edge_timing(time, input, Edge::rise, ramp(time, 2e-9, 4e-9, 1.2, far + 0.001), Edge::fall,
+    CHECK_THROWS_WITH(edge_timing(time, input, Edge::rise, ramp_of(time, 2e-9, 4e-9, 1.2, far + 0.001), Edge::fall,
                                   1.2, Thresholds{}, 0.5e-9),
                       ContainsSubstring("never falls"));
-    std::vector<double> output = ramp(time, 2e-9, 4e-9, 1.2, far - 0.001);
+    std::vector<double> output = ramp_of(time, 2e-9, 4e-9, 1.2, far - 0.001);
     output.back() = far + 0.0001;
     CHECK_THROWS_WITH(edge_timing(time, input, Edge::rise, output, Edge::fall, 1.2, Thresholds{}, 0.5e-9),
                       ContainsSubstring("short of"));
@@ -131,8 +131,8 @@ TEST_CASE("an output that ends short of the far slew threshold fails, and one ju
 
 TEST_CASE("thresholds out of order fail", "[measure]") {
     std::vector<double> time = axis(8e-9);
-    std::vector<double> input = ramp(time, 1e-9, 2e-9, 0.0, 1.2);
-    std::vector<double> output = ramp(time, 2e-9, 4e-9, 0.0, 1.2);
+    std::vector<double> input = ramp_of(time, 1e-9, 2e-9, 0.0, 1.2);
+    std::vector<double> output = ramp_of(time, 2e-9, 4e-9, 0.0, 1.2);
     Thresholds swapped;
     swapped.slew_lower = 0.55;
     swapped.slew_upper = 0.45;
@@ -238,4 +238,37 @@ TEST_CASE("Liberty marks every cell dont_use and refuses broken tables", "[liber
     broken = library;
     broken.cells[0].arcs.clear();
     CHECK_THROWS_WITH(liberty_text(broken), ContainsSubstring("no arcs"));
+}
+
+// POINT MEASUREMENT
+
+TEST_CASE("an instance's energy is the supply's less the static power of each state and half the load's charge",
+          "[characterise]") {
+    CellSpec spec = cell_spec("fitswing_ddcd_4");
+    ArcDeck deck{"fitswing_ddcd_4", "A", TableCondition{"tt", 1.2, 25}, false, 0};
+    double start = 0.5e-9, ramp = 0.1e-9;
+    Stimulus stimulus{0.0, 1.2, start, ramp, false};
+
+    // The output rises from 0 to 1.2 V between 1 ns and 2 ns while VDD delivers 10 uA throughout.
+    auto waves_until = [&](double stop) {
+        Waveforms waves;
+        waves.time = axis(stop);
+        waves.columns["v(in0)"] = ramp_of(waves.time, start, start + ramp, 0.0, 1.2);
+        waves.columns["v(out0)"] = ramp_of(waves.time, 1e-9, 2e-9, 0.0, 1.2);
+        waves.columns["i(v_dd0)"] = std::vector<double>(waves.time.size(), -10e-6);
+        waves.columns["i(v_in0)"] = std::vector<double>(waves.time.size(), 0.0);
+        return waves;
+    };
+    StaticPower static_power{1e-6, 2e-6};
+    double end = start + energy_bit_ns * 1e-9;
+    PointResult point = measure_point(waves_until(end + 1e-12), spec, deck, stimulus, 0, Thresholds{}, static_power);
+    double standing = 1e-6 * (1.5e-9 - start) + 2e-6 * (end - 1.5e-9);
+    double expected = 1.2 * 10e-6 * (end - start) - standing - 0.5 * 1e-15 * 1.2 * 1.2;
+    CHECK(point.energy_pj == Approx(expected * 1e12).epsilon(1e-6));
+    CHECK(point.delay_ns == Approx(1.5 - 0.55).epsilon(1e-6));
+    CHECK(point.slew_ns == Approx(0.1 * 6).epsilon(1e-6));
+    CHECK_THROWS_WITH(measure_point(waves_until(end - 1e-12), spec, deck, stimulus, 0, Thresholds{}, static_power),
+                      ContainsSubstring("energy window"));
+    CHECK_THROWS_WITH(measure_point(waves_until(end + 1e-12), spec, deck, stimulus, 14, Thresholds{}, static_power),
+                      ContainsSubstring("past the deck"));
 }
