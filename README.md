@@ -63,16 +63,14 @@ On the pi3 lane, OpenSTA with the late views is within 5.2 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit 5116127 on 2026-12-20 (8 cores):
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit c9d07a8 on 2026-12-20 (8 cores), which ended `SIGNOFF OPEN` with every open item on the pending list:
 
 | step | time |
 |---|---|
 | Debian packages (already present) | 5 s |
-| make: the tool, the cells and their views | 68 s |
-| make check: unit tests, post-processing tests with ngspice, coupling bench, extraction match, the two-evaluation loop (110 s of it) | 111 s |
-| make check: signoff run, spec rows (36 link runs and 39 receiver runs) | 184 s |
-| make check: signoff run, faults (each fault rebuilds the tool and reruns its row) | 436 s |
-| make check: signoff run, drc, lvs, abutment and the other checks | 9 s beyond the two above, beside which they run |
-| total | 813 s |
+| make: the tool, the cells, `signoff extract` and the characterisation (204 decks on 8 workers) | 317 s |
+| make check: ctest, 144 tests (the OpenSTA lane and its 7 link runs take 143 s, after the extraction match) | 153 s |
+| make check: signoff run, of which spec rows 183 s and faults 486 s (each fault rebuilds the tool and reruns its row), the other checks beside them | 675 s |
+| total | 1150 s |
 
-A link run takes 20 to 50 s of one core. The time on two cores has not been measured yet (`plan:ci:step_times`).
+A link run takes 20 to 50 s of one core. On two cores (`taskset -c 0,1`, 2026-12-20) the characterisation alone took 13 min 47 s, against 3 min 50 s on 8; the whole of CI has not been run on two cores yet (`plan:ci:step_times`).
