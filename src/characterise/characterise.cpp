@@ -4,6 +4,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -93,7 +94,8 @@ std::string seconds(double value) {
     return fmt::format("{:.6g}", value);
 }
 
-constexpr double hold = 0.5e-9;  // s before the first input edge
+constexpr double hold = 0.5e-9;         // s before the first input edge
+constexpr double early_hold = 10e-12;  // s from an early deck's initial state to its ramp
 
 }  // namespace
 
@@ -105,11 +107,11 @@ double ramp_seconds(double slew_ns, double swing, double vdd, const Thresholds& 
 }
 
 std::string Stimulus::pwl() const {
-    if (!run_up)
-        return fmt::format("pwl(0 {} {} {} {} {})", from, seconds(start), from, seconds(start + ramp), to);
-    double first = hold;
-    return fmt::format("pwl(0 {} {} {} {} {} {} {} {} {})", to, seconds(first), to,
-                       seconds(first + run_up_edge_ns * 1e-9), from, seconds(start), from, seconds(start + ramp), to);
+    return fmt::format("pwl(0 {} {} {} {} {})", from, seconds(start), from, seconds(start + ramp), to);
+}
+
+std::string run_up_pwl(double from, double to) {
+    return fmt::format("pwl(0 {} {} {} {} {})", to, seconds(hold), to, seconds(hold + run_up_edge_ns * 1e-9), from);
 }
 
 // DECKS
@@ -199,7 +201,7 @@ const char* options_line = ".option method=gear reltol=1e-5\n";
 }  // namespace
 
 DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vector<std::string>& ports,
-                       const Thresholds& thresholds) {
+                       const Thresholds& thresholds, const std::string& initial) {
     const ArcSpec& arc = arc_of(spec, deck.related);
     const InputDrive& related = drive(spec, deck.related);
     if (deck.slew_index >= related.slews.size())
@@ -207,11 +209,14 @@ DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vec
                                                 deck.related));
     if (deck.early && !spec.run_up)
         throw std::invalid_argument(spec.name + " has no run-up for early tables");
+    if (deck.early == initial.empty())
+        throw std::invalid_argument(deck.early ? "an early deck needs its run-up's end state"
+                                               : "a late deck starts from the DC operating point, not a given state");
     double vdd = deck.condition.vdd;
     double slew = related.slews[deck.slew_index];
     double low = level(related, 0, vdd), high = level(related, 1, vdd);
     double ramp = ramp_seconds(slew, high - low, vdd, thresholds);
-    double start = deck.early ? hold + run_up_bit_ns * 1e-9 : hold;
+    double start = deck.early ? early_hold : hold;
 
     DeckText deck_text;
     deck_text.stop = start + ramp + spec.settle * 1e-9;
@@ -231,8 +236,7 @@ DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vec
     std::size_t k = 0;
     for (Edge edge : {Edge::rise, Edge::fall}) {
         for (double load : spec.loads) {
-            Stimulus stimulus{edge == Edge::rise ? low : high, edge == Edge::rise ? high : low, start, ramp,
-                              deck.early};
+            Stimulus stimulus{edge == Edge::rise ? low : high, edge == Edge::rise ? high : low, start, ramp};
             std::map<std::string, std::string> inputs = side_nodes;
             inputs[deck.related] = fmt::format("in{}", k);
             text += instance_line(spec, ports, k, inputs) + "\n";
@@ -245,9 +249,82 @@ DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vec
             ++k;
         }
     }
+    text += initial;
     text += control(deck_text.stop, vectors);
     deck_text.text = text;
     return deck_text;
+}
+
+DeckText run_up_deck_text(const CellSpec& spec, const std::string& related, const TableCondition& condition,
+                          const std::vector<std::string>& ports) {
+    if (!spec.run_up)
+        throw std::invalid_argument(spec.name + " has no run-up for early tables");
+    const ArcSpec& arc = arc_of(spec, related);
+    const InputDrive& input = drive(spec, related);
+    double vdd = condition.vdd;
+    double low = level(input, 0, vdd), high = level(input, 1, vdd);
+
+    DeckText deck_text;
+    deck_text.stop = hold + run_up_bit_ns * 1e-9;
+    std::string text = fmt::format("characterise {} from {}, one bit before the early edges, {}\n", spec.name,
+                                   related, condition.name());
+    text += options_line;
+    std::map<std::string, std::string> side_nodes;
+    for (const auto& [pin, bit] : arc.side) {
+        side_nodes[pin] = "side_" + pin;
+        text += fmt::format("v_side_{} side_{} 0 {}\n", pin, pin, level(drive(spec, pin), bit, vdd));
+    }
+    std::size_t k = 0;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        for (double load : spec.loads) {
+            double from = edge == Edge::rise ? low : high, to = edge == Edge::rise ? high : low;
+            std::map<std::string, std::string> inputs = side_nodes;
+            inputs[related] = fmt::format("in{}", k);
+            text += instance_line(spec, ports, k, inputs) + "\n";
+            text += fmt::format("v_dd{} dd{} 0 {}\n", k, k, vdd);
+            text += fmt::format("v_in{} in{} 0 {}\n", k, k, run_up_pwl(from, to));
+            text += fmt::format("c_load{} out{} 0 {}p\n", k, k, load);
+            ++k;
+        }
+    }
+    text += ".control\n";
+    text += fmt::format("tran {} {} 0 {}\n", seconds(deck_text.stop / 2000), seconds(deck_text.stop),
+                        seconds(deck_text.stop / 400));
+    text += "wrnodev state.txt\necho complete = 1\n.endc\n.end\n";
+    deck_text.text = text;
+    return deck_text;
+}
+
+std::string initial_state(const std::string& wrnodev_text, const std::string& source) {
+    static const std::regex line_form(R"(^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$)");
+    static const std::regex driven(R"(^(in\d+|dd\d+|side_.+)$)");
+    std::istringstream stream(wrnodev_text);
+    std::string line, text;
+    int number = 0, nodes = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        if (line.empty() || line[0] == '*')
+            continue;
+        std::smatch match;
+        if (!std::regex_match(line, match, line_form))
+            throw MeasureError(fmt::format("{} line {}: not a node voltage: '{}'", source, number, line));
+        std::size_t used = 0;
+        double volts = 0.0;
+        try {
+            volts = std::stod(match[2].str(), &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != match[2].str().size() || !std::isfinite(volts))
+            throw MeasureError(fmt::format("{} line {}: '{}' is not a number", source, number, match[2].str()));
+        ++nodes;
+        if (std::regex_match(match[1].str(), driven))
+            continue;
+        text += fmt::format(".ic v({})={}\n", match[1].str(), match[2].str());
+    }
+    if (nodes == 0)
+        throw MeasureError(fmt::format("{}: no node voltages", source));
+    return text;
 }
 
 DeckText leakage_deck_text(const CellSpec& spec, const TableCondition& condition, const std::vector<std::string>& ports) {
@@ -398,8 +475,54 @@ void characterise(const CharacteriseOptions& options) {
     std::map<std::string, CellSpec> specs;
     std::map<std::string, std::vector<std::string>> ports;
     std::map<std::string, fs::path> netlists;
-    std::vector<Job> jobs;
+    for (const auto& name : cells) {
+        specs[name] = cell_spec(name);
+        netlists[name] = fs::path(options.netlists) / (name + ".spice");
+        ports[name] = subckt_ports(read_text(netlists[name]), name);
+    }
+    auto request_of = [&](const std::string& label, const std::string& text, const ArcDeck& deck) {
+        fs::path path = decks / (label + ".sp");
+        write_text(path, text);
+        RunRequest request;
+        request.deck = path;
+        request.corner = corner_of(deck.condition);
+        request.netlists = {netlists.at(deck.cell)};
+        request.label = label;
+        return request;
+    };
+
+    // RUN-UPS
+    // One bit from the DC operating point at each condition of the early views; its end state starts every slew.
+    std::vector<ArcDeck> run_ups;
+    std::vector<RunRequest> run_up_requests;
     std::set<std::string> seen;
+    for (const auto& name : cells) {
+        const CellSpec& spec = specs.at(name);
+        if (!spec.run_up)
+            continue;
+        for (const auto& corner : library_corners())
+            for (const auto& condition : corner.early)
+                for (const auto& arc : spec.arcs) {
+                    std::string label = fmt::format("{}_{}_{}_run_up", name, arc.related, condition.name());
+                    if (!seen.insert(label).second)
+                        continue;
+                    ArcDeck deck{name, arc.related, condition, true, 0};
+                    run_ups.push_back(deck);
+                    run_up_requests.push_back(
+                        request_of(label, run_up_deck_text(spec, arc.related, condition, ports.at(name)).text, deck));
+                }
+    }
+    std::cout << fmt::format("characterise: {} run-up decks on {} workers\n", run_up_requests.size(), options.jobs);
+    auto run_up_results = run_all(run_up_requests, runs, options.jobs, run_places());
+    std::map<std::tuple<std::string, std::string, std::string>, std::string> initial;  // cell, related, condition
+    for (std::size_t i = 0; i < run_ups.size(); ++i) {
+        fs::path file = run_up_results[i].folder / "state.txt";
+        initial[{run_ups[i].cell, run_ups[i].related, run_ups[i].condition.name()}] =
+            initial_state(read_text(file), file.string());
+    }
+
+    // DECKS
+    std::vector<Job> jobs;
     auto add_arc_job = [&](const CellSpec& spec, const std::string& related, const TableCondition& condition, bool early,
                            std::size_t slew) {
         ArcDeck deck{spec.name, related, condition, early, slew};
@@ -407,14 +530,11 @@ void characterise(const CharacteriseOptions& options) {
                                         slew);
         if (!seen.insert(label).second)
             return;
-        Job job{label, {}, deck, false, arc_deck_text(spec, deck, ports.at(spec.name), thresholds)};
-        jobs.push_back(job);
+        std::string state = early ? initial.at({spec.name, related, condition.name()}) : "";
+        jobs.push_back(Job{label, {}, deck, false, arc_deck_text(spec, deck, ports.at(spec.name), thresholds, state)});
     };
     for (const auto& name : cells) {
-        CellSpec spec = cell_spec(name);
-        netlists[name] = fs::path(options.netlists) / (name + ".spice");
-        ports[name] = subckt_ports(read_text(netlists[name]), name);
-        specs[name] = spec;
+        const CellSpec& spec = specs.at(name);
         for (const auto& corner : library_corners()) {
             for (const auto& arc : spec.arcs)
                 for (std::size_t slew = 0; slew < drive(spec, arc.related).slews.size(); ++slew) {
@@ -435,12 +555,7 @@ void characterise(const CharacteriseOptions& options) {
     // RUN
     std::vector<RunRequest> requests;
     for (auto& job : jobs) {
-        fs::path deck = decks / (job.label + ".sp");
-        write_text(deck, job.text.text);
-        job.request.deck = deck;
-        job.request.corner = corner_of(job.deck.condition);
-        job.request.netlists = {netlists.at(job.deck.cell)};
-        job.request.label = job.label;
+        job.request = request_of(job.label, job.text.text, job.deck);
         requests.push_back(job.request);
     }
     std::cout << fmt::format("characterise: {} decks on {} workers\n", requests.size(), options.jobs);

@@ -63,17 +63,19 @@ const std::vector<LibraryCorner>& library_corners();
 constexpr double run_up_bit_ns = 10.0;
 constexpr double run_up_edge_ns = 0.1;
 
-// The stimulus of one measured input: from 'from' to 'to' volts over the ramp of a table slew, after a hold;
-// with a run-up, the input first makes the opposite edge and holds it for one bit.
+// The stimulus of one measured input: from 'from' to 'to' volts over the ramp of a table slew, after a hold.
 struct Stimulus {
-    double from = 0.0;  // V
-    double to = 0.0;    // V
+    double from = 0.0;   // V
+    double to = 0.0;     // V
     double start = 0.0;  // s, where the measured ramp begins
     double ramp = 0.0;   // s
-    bool run_up = false;
 
     std::string pwl() const;
 };
+
+// The run-up of an early table: the input rests at 'to', where the DC operating point is found, and then sends one
+// bit at 'from', whose end is the start of the measured edge.
+std::string run_up_pwl(double from, double to);
 
 // The ramp time of a table slew for a swing of 'swing' volts: the library's slew thresholds are shares of VDD.
 double ramp_seconds(double slew_ns, double swing, double vdd, const Thresholds& thresholds);
@@ -97,8 +99,18 @@ struct DeckText {
 // The subcircuit's ports in order, read from its .subckt line. Throws std::invalid_argument when absent.
 std::vector<std::string> subckt_ports(const std::string& netlist_text, const std::string& cell);
 
+// An early deck starts from 'initial', the .ic lines of its run-up's end; a late deck from the DC operating point.
 DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vector<std::string>& ports,
-                       const Thresholds& thresholds);
+                       const Thresholds& thresholds, const std::string& initial = "");
+
+// The run-up of every instance of an arc's early decks at one condition, one bit long. Its end state, which
+// ngspice writes to state.txt, serves every slew of the early decks.
+DeckText run_up_deck_text(const CellSpec& spec, const std::string& related, const TableCondition& condition,
+                          const std::vector<std::string>& ports);
+
+// The .ic lines of a wrnodev file, without the nodes that sources drive. Throws MeasureError for a garbled line or
+// a file without node voltages.
+std::string initial_state(const std::string& wrnodev_text, const std::string& source);
 DeckText leakage_deck_text(const CellSpec& spec, const TableCondition& condition, const std::vector<std::string>& ports);
 
 // What one instance of an arc deck gave.

@@ -188,11 +188,38 @@ TEST_CASE("an arc deck has an instance for each edge and load, and refuses a sle
     CHECK_THROWS(cell_spec("nokit_cell"));
 }
 
-TEST_CASE("a run-up stimulus holds its end level, sends one bit and returns", "[characterise]") {
-    Stimulus stimulus{0.0, 1.2, 10.5e-9, 1e-9, true};
-    CHECK(stimulus.pwl() == "pwl(0 1.2 5e-10 1.2 6e-10 0 1.05e-08 0 1.15e-08 1.2)");
-    Stimulus plain{1.2, 0.0, 0.5e-9, 1e-9, false};
+TEST_CASE("a run-up rests at the edge's end level and then sends one bit", "[characterise]") {
+    CHECK(run_up_pwl(0.0, 1.2) == "pwl(0 1.2 5e-10 1.2 6e-10 0)");
+    Stimulus plain{1.2, 0.0, 0.5e-9, 1e-9};
     CHECK(plain.pwl() == "pwl(0 1.2 5e-10 1.2 1.5e-09 0)");
+}
+
+TEST_CASE("an early deck starts from its run-up's state, and a late deck from the DC operating point",
+          "[characterise]") {
+    CellSpec spec = cell_spec("fitswing_ddcd_4");
+    std::vector<std::string> ports = {"A", "X", "VDD", "VSS"};
+    TableCondition typical{"tt", 1.2, 25};
+    ArcDeck early{"fitswing_ddcd_4", "A", typical, true, 0};
+    std::string state = ".ic v(out0)=0.34\n";
+    CHECK_THAT(arc_deck_text(spec, early, ports, Thresholds{}, state).text, ContainsSubstring(state));
+    CHECK_THROWS_WITH(arc_deck_text(spec, early, ports, Thresholds{}), ContainsSubstring("run-up's end state"));
+    ArcDeck late{"fitswing_ddcd_4", "A", typical, false, 0};
+    CHECK_THROWS_WITH(arc_deck_text(spec, late, ports, Thresholds{}, state), ContainsSubstring("DC operating point"));
+    std::string run_up = run_up_deck_text(spec, "A", typical, ports).text;
+    CHECK_THAT(run_up, ContainsSubstring("wrnodev state.txt"));
+    CHECK_THAT(run_up, ContainsSubstring("v_in13 in13 0 pwl(0 0 5e-10 0 6e-10 1.2)"));
+    CHECK_THROWS(run_up_deck_text(cell_spec("fitswing_rxen_1"), "A", typical, {"A", "EN", "Y", "VDD", "VSS"}));
+}
+
+TEST_CASE("the run-up's end state leaves out the nodes that sources drive, and garbled lines fail",
+          "[characterise]") {
+    std::string text = "* Intermediate Transient Solution\n.ic v(in0) = 1.2\n.ic v(dd0) = 1.2\n"
+                       ".ic v(side_EN) = 1.2\n.ic v(x0.gn) = 0.435713\n.ic v(out0) = 0.340658\n";
+    CHECK(initial_state(text, "case") == ".ic v(x0.gn)=0.435713\n.ic v(out0)=0.340658\n");
+    CHECK_THROWS_WITH(initial_state("* only a comment\n", "case"), ContainsSubstring("no node voltages"));
+    CHECK_THROWS_WITH(initial_state(".ic v(out0) = 0.34x\n", "case"), ContainsSubstring("not a number"));
+    CHECK_THROWS_WITH(initial_state(".ic v(out0) 0.34\n", "case"), ContainsSubstring("not a node voltage"));
+    CHECK_THROWS_WITH(initial_state("", "case"), ContainsSubstring("no node voltages"));
 }
 
 TEST_CASE("the ports come from the cell's .subckt line", "[characterise]") {
@@ -247,7 +274,7 @@ TEST_CASE("an instance's energy is the supply's less the static power of each st
     CellSpec spec = cell_spec("fitswing_ddcd_4");
     ArcDeck deck{"fitswing_ddcd_4", "A", TableCondition{"tt", 1.2, 25}, false, 0};
     double start = 0.5e-9, ramp = 0.1e-9;
-    Stimulus stimulus{0.0, 1.2, start, ramp, false};
+    Stimulus stimulus{0.0, 1.2, start, ramp};
 
     // The output rises from 0 to 1.2 V between 1 ns and 2 ns while VDD delivers 10 uA throughout.
     auto waves_until = [&](double stop) {

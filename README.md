@@ -73,4 +73,4 @@ On the pi3 lane, OpenSTA with the late views is within 5.2 % of the link bench's
 | make check: signoff run, of which spec rows 183 s and faults 486 s (each fault rebuilds the tool and reruns its row), the other checks beside them | 675 s |
 | total | 1150 s |
 
-A link run takes 20 to 50 s of one core. On two cores (`taskset -c 0,1`, 2026-12-20) the characterisation alone took 13 min 47 s, against 3 min 50 s on 8; the whole of CI has not been run on two cores yet (`plan:ci:step_times`).
+A link run takes 20 to 50 s of one core. On two cores (`taskset -c 0,1`, 2026-12-20) the characterisation alone took 11 min 15 s, against 3 min 34 s on 8; the whole of CI has not been run on two cores yet (`plan:ci:step_times`).

@@ -1,6 +1,6 @@
 # Characterisation
 
-`fitswing characterise` writes the low-swing Liberty of `fitswing_ddcd_4` and `fitswing_rxen_1` and their Verilog models. It simulates `build/extracted/CELL.spice`, the netlist that `signoff extract` writes and that signoff's own checks simulate, with the kit's models through the tool's ngspice runner. Each deck holds one arc at one input slew: seven instances of the cell, one for each load of the index, for each edge of the related input, fourteen in all, each with its own VDD and input source. ngspice writes the waveforms with `wrdata`, and the tool measures them itself (`src/characterise/measure.cpp`). `make` runs it after `signoff extract`, and `make library` copies `build/lib` and `build/verilog` over the committed `lib/` and `verilog/`, which signoff's rebuilt check compares.
+`fitswing characterise` writes the low-swing Liberty of `fitswing_ddcd_4` and `fitswing_rxen_1` and their Verilog models. It simulates `build/extracted/CELL.spice`, the netlist that `signoff extract` writes and that signoff's own checks simulate, with the kit's models through the tool's ngspice runner. Each deck holds one arc at one input slew: seven instances of the cell, one for each load of the index, for each edge of the related input, fourteen in all, each with its own VDD and input source. The early decks of a DDCD share a run-up: one deck a condition sends the bit from the DC operating point into all fourteen instances, ngspice writes its end state with `wrnodev`, and every slew's deck starts from those node voltages as `.ic` lines. ngspice writes the waveforms with `wrdata`, and the tool measures them itself (`src/characterise/measure.cpp`). `make` runs it after `signoff extract`, and `make library` copies `build/lib` and `build/verilog` over the committed `lib/` and `verilog/`, which signoff's rebuilt check compares.
 
 ## Libraries
 
@@ -22,7 +22,7 @@ Every cell has `dont_use : true` in every file, and every file says in its heade
 | slew | 45 % to 55 % of VDD, divided by `slew_derate_from_library` = 1/6, so a table slew is the 20 % to 80 % equivalent of a straight ramp |
 | input ramp | straight; a table slew s gives a full 0 to VDD ramp of s/0.6, and the receiver's A ramps between 0.4 and 0.6 of VDD in s/3 (the same slope) |
 | late start | the DC operating point with the input at its first level, held 0.5 ns |
-| early start | the least over the DC operating point and the return edge after one 10 ns bit sent from it (DDCD), at each of the corner's temperatures |
+| early start | the least over the DC operating point and the return edge after one 10 ns bit sent from it (DDCD), at each of the corner's temperatures; the bit's end state is shared by every slew |
 | load | the bare index load; a receiver's pin capacitance is added by STA |
 | internal energy | VDD's energy from the ramp's start over one 10 ns bit (longer where the output crosses its far slew threshold later than 1 ns before that), less the DC power of the state before the edge until the output's 50 % crossing and of the state after it from then, less half the load's charge times VDD; `rise_power` and `fall_power` each hold the mean of a rise and a fall |
 | leakage | all sources at the DC operating point of each state; the receiver's A at 0.4 or 0.6 of VDD |
@@ -86,7 +86,7 @@ Both runs were made on 2026-12-20 on this tree's netlists and wrote the same eig
 
 | run | cores | time |
 |---|---|---|
-| `fitswing characterise --jobs 8`, 204 decks | 8 | 3 min 50 s (26.4 CPU-minutes) |
-| `taskset -c 0,1 fitswing characterise --jobs 2` | 2 | 13 min 47 s (26.7 CPU-minutes) |
+| `fitswing characterise --jobs 8`, 7 run-up decks and 204 table decks | 8 | 3 min 34 s (23.4 CPU-minutes) |
+| `taskset -c 0,1 fitswing characterise --jobs 2` | 2 | 11 min 15 s (21.7 CPU-minutes) |
 
-The plan's budget in "Build and CI" was 8 minutes on 8 cores and 26 minutes on 2 for both views, and both runs are inside it. Every instance of an early deck simulates its own run-up, so the plan's run-up shared by the slew points of a load is not built (`plan:characterise:shared_run_up`), and each of the 49 run-up decks of the DDCD simulates a 10 ns bit at the tight tolerance that the slews need.
+The plan's budget in "Build and CI" was 8 minutes on 8 cores and 26 minutes on 2 for both views, and both runs are inside it. The DDCD takes most of it. In the 8-core run its 53 late and DC-start decks took 10.3 CPU-minutes, its 7 run-ups 1.3 and its 49 early decks 10.2, against 2.1 for the receiver's 102 decks. Before the run-up was shared, each early deck simulated its own bit, and the early decks took 15.1 CPU-minutes.
