@@ -63,14 +63,14 @@ On the pi3 lane, OpenSTA with the late views is within 5.2 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit c9d07a8 on 2026-12-20 (8 cores), which ended `SIGNOFF OPEN` with every open item on the pending list:
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit 9a1facc on 2026-12-20 (8 cores), which ended `SIGNOFF OPEN` with every open item on the pending list:
 
 | step | time |
 |---|---|
-| Debian packages (already present) | 5 s |
-| make: the tool, the cells, `signoff extract` and the characterisation (204 decks on 8 workers) | 317 s |
-| make check: ctest, 144 tests (the OpenSTA lane and its 7 link runs take 143 s, after the extraction match) | 153 s |
-| make check: signoff run, of which spec rows 183 s and faults 486 s (each fault rebuilds the tool and reruns its row), the other checks beside them | 675 s |
-| total | 1150 s |
+| Debian packages (already present) | 6 s |
+| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks on 8 workers) | 294 s |
+| make check: ctest, 146 tests (the OpenSTA lane and its 7 link runs take 103 s, after the extraction match) | 118 s |
+| make check: signoff run, of which spec rows 140 s and faults 416 s (each fault rebuilds the tool and reruns its row), the other checks beside them | 562 s |
+| total | 980 s |
 
 A link run takes 20 to 50 s of one core. On two cores (`taskset -c 0,1`, 2026-12-20) the characterisation alone took 11 min 15 s, against 3 min 34 s on 8; the whole of CI has not been run on two cores yet (`plan:ci:step_times`).

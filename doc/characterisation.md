@@ -45,13 +45,13 @@ signoff's arcs decks (under `build/signoff/fitswing/models/fitswing_ddcd_4/`) ru
 
 ## Results
 
-`signoff run signoff/fitswing.toml --only liberty,arcs,logic,rebuilt` on the libraries of this tree passes logic (17 items), liberty (58 items) and rebuilt at all four corners. Arcs passes 99 of 124 items. The other 25 stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
+In the clean-clone CI run of commit 9a1facc on 2026-12-20, `signoff run signoff/fitswing.toml` passes logic (17 items), liberty (58 items) and rebuilt at all four corners. Arcs passes 99 of 124 items. The other 25 stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
 
 - Every delay and slew from the receiver's A (23 items). For a pin with stated levels signoff takes the library's slew thresholds as shares of those levels, so its ramp for a given index is five times longer than the library's thresholds say. It measures X's slew as shares of VDD, and OpenSTA hands that slew to A unchanged, so only VDD shares keep the lane consistent. At typ, 6 ns and 20 fF our table gives 0.823 ns (rise) where signoff's ramp gives 1.471 ns. `tests/characterise/receiver_a.py` simulates the middle grid point at typ and at slow_1p08V_m40C with our ramp and agrees within 0.2 %.
 - The receiver's energy at fast_1p32V_m40C, where the draw took the arc from A and the longer ramp adds conduction from VDD to ground (3.53 fJ in the table, 7.95 fJ by signoff's ramp).
 - The DDCD's energy at slow_1p08V_125C. signoff integrates over about 1 ns, set by the table's delays, while the driver draws supply current for nanoseconds after X has switched (1.3 uW 15 ns after a fall at 1 fF). Over our 10 ns bit a rise and a fall take 89.8 fJ, over the first 1 ns 36.7 fJ, and signoff reads 26.8 fJ. `tests/characterise/energy.py` integrates its own runs and agrees within 0.1 % at typ and at slow_1p08V_125C, and within 1.5 % for the receiver's EN arc.
 
-Second measurements, each on this tree's libraries (`make test`):
+Second measurements on the libraries of commit 9a1facc, each a ctest of `make check`, from runs of 2026-12-20:
 
 | test | compares | result |
 |---|---|---|
@@ -66,7 +66,7 @@ The flow test's run without `dont_use` (on a copy) shows the attribute's effect 
 
 ## The lane in OpenSTA
 
-`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. Its table from the run on this tree:
+`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. Its table from the clean-clone CI run of commit 9a1facc on 2026-12-20:
 
 | case | STA path (ns) | bench | bench (ns) | error |
 |---|---|---|---|---|
@@ -76,9 +76,9 @@ The flow test's run without `dont_use` (on a copy) shows the attribute's effect 
 | late, slow_1p08V_m40C | 3.5408 | delay_idle_ns, ss, -40 C | 3.3674 | +5.2 %, listed miss |
 | early, typ_1p20V_25C | 2.6006 | delay_least_ns, tt, -40 / 25 / 125 C | 1.7223 / 1.7759 / 1.8928 | +51.0 / +46.4 / +37.4 %, listed misses |
 | early, slow_1p08V_125C and slow_1p08V_m40C | 3.1399 and 3.1402 | delay_least_ns, ss, -40 / 125 C | 2.7813 / 2.6122 | +12.9 / +20.2 %, listed misses |
-| early, fast_1p32V_m40C | 2.2839 | delay_least_ns, ff, -40 / 125 C | 1.4134 / 1.6954 | +61.6 / +34.7 %, listed misses |
+| early, fast_1p32V_m40C | 2.2838 | delay_least_ns, ff, -40 / 125 C | 1.4134 / 1.6954 | +61.6 / +34.7 %, listed misses |
 
-The late views time the first bit after idle within 5.2 % at every corner. The early views do not bound the fastest edge of the line. After a single bit the line's far end has not left the trip point's neighbourhood, so the return edge needs little of the wire's delay, while STA charges the whole wire from a full transition at the driver. An NLDM table at a bare load has no way to hold that state. Until the block's constraints carry it, a hold check across a low-swing lane needs an early derate of at most 0.6 on the lane's cells and wire (the worst ratio above is 1.4134 / 2.2839 = 0.62, at ff, -40 C).
+The late views time the first bit after idle within 5.2 % at every corner. The early views do not bound the fastest edge of the line. After a single bit the line's far end has not left the trip point's neighbourhood, so the return edge needs little of the wire's delay, while STA charges the whole wire from a full transition at the driver. An NLDM table at a bare load has no way to hold that state. Until the block's constraints carry it, a hold check across a low-swing lane needs an early derate of at most 0.6 on the lane's cells and wire (the worst ratio above is 1.4134 / 2.2838 = 0.62, at ff, -40 C).
 
 ## Run time
 
