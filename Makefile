@@ -2,7 +2,7 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 TOOL := $(BUILD)/tool/fitswing
 
-.PHONY: all tool cells views extract characterise library size ranges test signoff check clean
+.PHONY: all tool cells views characterise library size ranges test signoff check clean
 
 all: characterise
 
@@ -18,12 +18,8 @@ views: cells
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/spice/*.spice cells/
 
-# The netlists that signoff simulates, which the characteriser simulates too.
-extract: cells
-	signoff extract signoff/fitswing.toml
-
-# The layouts follow from the tool and the sizes alone, so a stamp on those keeps a second make from
-# characterising again.
+# The characteriser simulates the netlists that signoff extract writes, as signoff does. The layouts follow from
+# the tool and the sizes alone, so a stamp on those keeps a second make from characterising again.
 STAMP := $(BUILD)/characterise/done
 
 characterise: cells

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <iostream>
 #include <regex>
 #include <set>
@@ -198,6 +199,35 @@ std::string control(double stop, const std::vector<std::string>& vectors) {
 // Slews span 10 % of VDD, so the error control must be tight enough to resolve that band on the fastest edges.
 const char* options_line = ".option method=gear reltol=1e-5\n";
 
+// The side sources and the instances of an arc's decks, for each edge of the related input and each load, the
+// related input driven by pwl(from, to). A run-up and the decks that start from its end state share this, so that
+// their node names agree.
+std::string instances_text(const CellSpec& spec, const ArcSpec& arc, double vdd, const std::vector<std::string>& ports,
+                           const std::function<std::string(std::size_t k, double from, double to)>& pwl) {
+    const InputDrive& related = drive(spec, arc.related);
+    double low = level(related, 0, vdd), high = level(related, 1, vdd);
+    std::string text;
+    std::map<std::string, std::string> side_nodes;
+    for (const auto& [pin, bit] : arc.side) {
+        side_nodes[pin] = "side_" + pin;
+        text += fmt::format("v_side_{} side_{} 0 {}\n", pin, pin, level(drive(spec, pin), bit, vdd));
+    }
+    std::size_t k = 0;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        for (double load : spec.loads) {
+            std::map<std::string, std::string> inputs = side_nodes;
+            inputs[arc.related] = fmt::format("in{}", k);
+            text += instance_line(spec, ports, k, inputs) + "\n";
+            text += fmt::format("v_dd{} dd{} 0 {}\n", k, k, vdd);
+            text += fmt::format("v_in{} in{} 0 {}\n", k, k,
+                                pwl(k, edge == Edge::rise ? low : high, edge == Edge::rise ? high : low));
+            text += fmt::format("c_load{} out{} 0 {}p\n", k, k, load);
+            ++k;
+        }
+    }
+    return text;
+}
+
 }  // namespace
 
 DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vector<std::string>& ports,
@@ -224,31 +254,15 @@ DeckText arc_deck_text(const CellSpec& spec, const ArcDeck& deck, const std::vec
                                    deck.condition.name(), deck.early ? ", after one bit" : "");
     text += options_line;
 
-    // SIDE INPUTS
-    std::map<std::string, std::string> side_nodes;
-    for (const auto& [pin, bit] : arc.side) {
-        side_nodes[pin] = "side_" + pin;
-        text += fmt::format("v_side_{} side_{} 0 {}\n", pin, pin, level(drive(spec, pin), bit, vdd));
-    }
-
     // INSTANCES
     std::vector<std::string> vectors;
-    std::size_t k = 0;
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-        for (double load : spec.loads) {
-            Stimulus stimulus{edge == Edge::rise ? low : high, edge == Edge::rise ? high : low, start, ramp};
-            std::map<std::string, std::string> inputs = side_nodes;
-            inputs[deck.related] = fmt::format("in{}", k);
-            text += instance_line(spec, ports, k, inputs) + "\n";
-            text += fmt::format("v_dd{} dd{} 0 {}\n", k, k, vdd);
-            text += fmt::format("v_in{} in{} 0 {}\n", k, k, stimulus.pwl());
-            text += fmt::format("c_load{} out{} 0 {}p\n", k, k, load);
-            for (const char* form : {"v(in{})", "v(out{})", "i(v_dd{})", "i(v_in{})"})
-                vectors.push_back(fmt::format(fmt::runtime(form), k));
-            deck_text.stimuli.push_back(stimulus);
-            ++k;
-        }
-    }
+    text += instances_text(spec, arc, vdd, ports, [&](std::size_t k, double from, double to) {
+        Stimulus stimulus{from, to, start, ramp};
+        for (const char* form : {"v(in{})", "v(out{})", "i(v_dd{})", "i(v_in{})"})
+            vectors.push_back(fmt::format(fmt::runtime(form), k));
+        deck_text.stimuli.push_back(stimulus);
+        return stimulus.pwl();
+    });
     text += initial;
     text += control(deck_text.stop, vectors);
     deck_text.text = text;
@@ -259,34 +273,13 @@ DeckText run_up_deck_text(const CellSpec& spec, const std::string& related, cons
                           const std::vector<std::string>& ports) {
     if (!spec.run_up)
         throw std::invalid_argument(spec.name + " has no run-up for early tables");
-    const ArcSpec& arc = arc_of(spec, related);
-    const InputDrive& input = drive(spec, related);
-    double vdd = condition.vdd;
-    double low = level(input, 0, vdd), high = level(input, 1, vdd);
-
     DeckText deck_text;
     deck_text.stop = hold + run_up_bit_ns * 1e-9;
     std::string text = fmt::format("characterise {} from {}, one bit before the early edges, {}\n", spec.name,
                                    related, condition.name());
     text += options_line;
-    std::map<std::string, std::string> side_nodes;
-    for (const auto& [pin, bit] : arc.side) {
-        side_nodes[pin] = "side_" + pin;
-        text += fmt::format("v_side_{} side_{} 0 {}\n", pin, pin, level(drive(spec, pin), bit, vdd));
-    }
-    std::size_t k = 0;
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-        for (double load : spec.loads) {
-            double from = edge == Edge::rise ? low : high, to = edge == Edge::rise ? high : low;
-            std::map<std::string, std::string> inputs = side_nodes;
-            inputs[related] = fmt::format("in{}", k);
-            text += instance_line(spec, ports, k, inputs) + "\n";
-            text += fmt::format("v_dd{} dd{} 0 {}\n", k, k, vdd);
-            text += fmt::format("v_in{} in{} 0 {}\n", k, k, run_up_pwl(from, to));
-            text += fmt::format("c_load{} out{} 0 {}p\n", k, k, load);
-            ++k;
-        }
-    }
+    text += instances_text(spec, arc_of(spec, related), condition.vdd, ports,
+                           [](std::size_t, double from, double to) { return run_up_pwl(from, to); });
     text += ".control\n";
     text += fmt::format("tran {} {} 0 {}\n", seconds(deck_text.stop / 2000), seconds(deck_text.stop),
                         seconds(deck_text.stop / 400));
