@@ -27,7 +27,7 @@ Every cell has `dont_use : true` in every file, and every file says in its heade
 | internal energy | VDD's energy from the ramp's start over one 10 ns bit (longer where the output crosses its far slew threshold later than 1 ns before that), less the DC power of the state before the edge until the output's 50 % crossing and of the state after it from then, less half the load's charge times VDD; `rise_power` and `fall_power` each hold the mean of a rise and a fall |
 | leakage | all sources at the DC operating point of each state; the receiver's A at 0.4 or 0.6 of VDD |
 | pin capacitance | charge from the input's source over the input's swing, at the least slew and load, the mean of both edges |
-| solver | gear integration, `reltol=1e-5`; at 1e-3 the 10 % slew band of a 100 ps edge was off by 28 % |
+| solver | gear integration, `reltol=1e-5`; at 1e-3 the receiver's EN slew at 174 ps and 10 fF read 28 % high in a rerun of its deck on 2026-12-20 |
 
 | cell | related pin | slews (ns) | loads (pF) | limits |
 |---|---|---|---|---|
