@@ -1,4 +1,4 @@
-fitswing_ddcd_4 driving a line into fitswing_rxen_1
+fitswing_ddcd_4 behind sg13g2_buf_2, driving a line into fitswing_rxen_1
 
 * LINE AND BENCH PARAMETERS
 * line_um selects the line: a negative value is the pi3 line of "Low Swing Signaling Using a
@@ -14,6 +14,9 @@ fitswing_ddcd_4 driving a line into fitswing_rxen_1
 .param bit=10n edge=100p
 .param prefix_bits=5 pattern_bits=18
 .param ripple_hz=27e6
+
+* The kit gates in front of A come from the kit's own library.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param pi3_c=1.7p pi3_r=2800
 .param m4_ohm_um=0.631 m4_f_um=0.166f
@@ -122,34 +125,44 @@ cc12 far afar {couple_c/24}
 .ends
 
 * SUPPLIES
-* Each measured copy has supplies of its own, so that its currents can be read apart.
+* Each measured copy has supplies of its own, so that its currents can be read apart. vsrc1 feeds the
+* kit gate that drives copy 1's A.
 vss vss 0 0
 vdd vdd 0 {vdd}
+vsrc1 vsrc1 0 {vdd}
 vdrv1 vdrv1 0 {vdd}
 vrx1 vrx1 0 {vdd}
 vdrv2 vdrv2 0 dc {vdd} sin({vdd} {0.05*vdd} {ripple_hz})
 vdrv4 vdrv4 0 {vdd}
 vdrv5 vdrv5 0 {vdd}
-vtrip vtrip 0 {vdd}
 
 * STIMULI
-* Data pattern: one 0 bit, a settling prefix 1 0 1 0, then twice 1 0 1x8 0x8 (runs of 1 and 8
-* equal bits), 41 bits in all.
-va a 0 pwl(0 0
+* The ramps drive the kit gates in front of A. Data pattern: one 0 bit, a settling prefix 1 0 1 0,
+* then twice 1 0 1x8 0x8 (runs of 1 and 8 equal bits), 41 bits in all.
+vin in 0 pwl(0 0
 + {1*bit} 0 {1*bit+edge} {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd}
 + {4*bit} {vdd} {4*bit+edge} 0
 + {5*bit} 0 {5*bit+edge} {vdd} {6*bit} {vdd} {6*bit+edge} 0 {7*bit} 0 {7*bit+edge} {vdd}
 + {15*bit} {vdd} {15*bit+edge} 0 {23*bit} 0 {23*bit+edge} {vdd} {24*bit} {vdd} {24*bit+edge} 0
 + {25*bit} 0 {25*bit+edge} {vdd} {33*bit} {vdd} {33*bit+edge} 0)
 * First bit after idle: each copy starts from its DC operating point and sends one opposite bit.
-va4 a4 0 pwl(0 {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd})
-va5 a5 0 pwl(0 0 {2*bit} 0 {2*bit+edge} {vdd} {3*bit} {vdd} {3*bit+edge} 0)
+vin4 in4 0 pwl(0 {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd})
+vin5 in5 0 pwl(0 0 {2*bit} 0 {2*bit+edge} {vdd} {3*bit} {vdd} {3*bit+edge} 0)
 * Full-swing neighbours: up in the middle of the first run of eight 0s, down in the middle of the
 * second run of eight 1s.
 vagg agg 0 pwl(0 0 {19*bit} 0 {19*bit+edge} {vdd} {29*bit} {vdd} {29*bit+edge} 0)
 ven en 0 {vdd}
 vsweep sweep 0 0
 vvt_gate vtgate 0 {vdd/2}
+
+* SOURCE GATES
+* The kit's sg13g2_buf_2 drives A of every copy, so that A's load costs delay and energy as it would
+* behind a real gate. Ports X A VDD VSS.
+xsrc1 a in vsrc1 vss sg13g2_buf_2
+xsrc2 a2 in vdd vss sg13g2_buf_2
+xsrc3 a3 in vdd vss sg13g2_buf_2
+xsrc4 a4 in4 vdd vss sg13g2_buf_2
+xsrc5 a5 in5 vdd vss sg13g2_buf_2
 
 * LINKS
 * 1: data pattern, 2: the same with 5 % ripple on the driver's supply, 3: the same beside two
@@ -158,11 +171,11 @@ xdrv1 a x1 vdrv1 vss fitswing_ddcd_4
 xrx1 far1 en y1 vrx1 vss fitswing_rxen_1
 cy1 y1 0 5f
 
-xdrv2 a x2 vdrv2 vss fitswing_ddcd_4
+xdrv2 a2 x2 vdrv2 vss fitswing_ddcd_4
 xrx2 far2 en y2 vdd vss fitswing_rxen_1
 cy2 y2 0 5f
 
-xdrv3 a x3 vdd vss fitswing_ddcd_4
+xdrv3 a3 x3 vdd vss fitswing_ddcd_4
 xrx3 far3 en y3 vdd vss fitswing_rxen_1
 cy3 y3 0 5f
 
@@ -195,9 +208,8 @@ xline4 x4 far4 metal4
 xline5 x5 far5 metal4
 .endif
 
-* RECEIVER COPIES
-* Trip point: input tied to output. Transfer curve: input swept from 0 to vdd.
-xtrip trip en trip vtrip vss fitswing_rxen_1
+* RECEIVER COPY
+* Transfer curve: input swept from 0 to vdd. The trip point is where its output falls through vdd/2.
 xsweep sweep en ysweep vdd vss fitswing_rxen_1
 
 * THRESHOLD DEVICES
@@ -240,7 +252,7 @@ else
     write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(xline1.n3) v(xline1.n4) v(xline1.n5) v(xline1.n6) v(xline1.n7) v(xline1.n8) v(xline1.n9) v(xline1.n10) v(xline1.n11) v(far1)
   end
 end
-write link_tran.raw v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(trip) v(vdd) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
 rusage time
 .endc
 

@@ -109,33 +109,43 @@ def link_figures(dc, tran, line):
     sweep = vector(dc, "v(sweep)", THRESHOLD_FILE)
     if abs(sweep[-1] - vdd) > 1e-6:
         raise MeasureError(f"{THRESHOLD_FILE}: the sweep ends at {sweep[-1]:g} V, not at {vdd:g} V")
-    vil, vih = transfer.unity_gain_points(sweep, vector(dc, "v(ysweep)", THRESHOLD_FILE))
+    output = vector(dc, "v(ysweep)", THRESHOLD_FILE)
+    vil, vih = transfer.unity_gain_points(sweep, output)
+    trip = transfer.switching_point(sweep, output, vdd)
     vtn = transfer.threshold(sweep, vector(dc, "i(vvtn_d)", THRESHOLD_FILE), "i(vvtn_d)")
     vtp = transfer.threshold(sweep, vector(dc, "i(vvtp_d)", THRESHOLD_FILE), "i(vvtp_d)")
-    trip = wave(tran, "v(trip)").values[0]
 
     # DATA PATTERN
+    # Rows time the link from the input of the kit gate in front of A; the hold figures start at A, where
+    # the driver's own arc starts.
+    source = wave(tran, "v(in)")
     data = wave(tran, "v(a)")
     far = wave(tran, "v(far1)")
+    output = wave(tran, "v(y1)")
+    source_edges = [edge for edge in edges(source, half) if start <= edge[0] <= stop]
     data_edges = [edge for edge in edges(data, half) if start <= edge[0] <= stop]
-    data_delays = response_delays(data_edges, wave(tran, "v(y1)"), half, stop)
-    lows, highs = bit_levels(data, far, bit, prefix, last_bit, half)
+    source_delays = response_delays(source_edges, output, half, stop)
+    data_delays = response_delays(data_edges, output, half, stop)
+    lows, highs = bit_levels(source, far, bit, prefix, last_bit, half)
     if not lows or not highs:
         raise MeasureError("the data pattern has no 0 bit or no 1 bit")
 
     # FIRST BIT AFTER IDLE
-    idle_delays = []
+    idle_delays = {"in": [], "a": []}
     return_delays = []
     idle_levels = {}
     for copy, falling_first in ((4, True), (5, False)):
-        stimulus = wave(tran, f"v(a{copy})")
-        copy_edges = edges(stimulus, half)
-        if len(copy_edges) != 2 or copy_edges[0][1] == falling_first:
-            raise MeasureError(f"v(a{copy}): expected one bit, found {len(copy_edges)} edges")
-        delays = response_delays(copy_edges, wave(tran, f"v(y{copy})"), half, stop)
-        idle_delays.append(delays[0])
-        return_delays.append(delays[1])
-        idle_levels[copy] = wave(tran, f"v(far{copy})").at(bit_end(copy_edges[1][0], bit))
+        for name in ("in", "a"):
+            stimulus = wave(tran, f"v({name}{copy})")
+            copy_edges = edges(stimulus, half)
+            if len(copy_edges) != 2 or copy_edges[0][1] == falling_first:
+                raise MeasureError(f"v({name}{copy}): expected one bit, found {len(copy_edges)} edges")
+            delays = response_delays(copy_edges, wave(tran, f"v(y{copy})"), half, stop)
+            idle_delays[name].append(delays[0])
+            if name == "in":
+                idle_levels[copy] = wave(tran, f"v(far{copy})").at(bit_end(copy_edges[1][0], bit))
+            else:
+                return_delays.append(delays[1])
 
     # LEVELS AND MARGINS
     low_level = max(lows + [idle_levels[4]])
@@ -156,7 +166,7 @@ def link_figures(dc, tran, line):
     figures["worst_swing_v"] = worst_swing
 
     # NOISE TERMS
-    supply_low, supply_high = settled_deviation(data, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half)
+    supply_low, supply_high = settled_deviation(source, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half)
     neighbour = wave(tran, "v(agg)")
     victim = wave(tran, "v(far3)")
     neighbour_up = neighbour.crossings(half, True)
@@ -168,10 +178,10 @@ def link_figures(dc, tran, line):
                                  sample_times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
     crosstalk_high = max([0.0] + [far.at(time) - victim.at(time) for time in
                                   sample_times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
-    if data.at(neighbour_up[0]) > half or data.at(neighbour_down[0]) < half:
+    if source.at(neighbour_up[0]) > half or source.at(neighbour_down[0]) < half:
         raise MeasureError("the neighbours must rise during a 0 run and fall during a 1 run")
     run_low = far.at(stop)
-    run_high = far.at(bit_end(data_edges[-1][0], bit))
+    run_high = far.at(bit_end(source_edges[-1][0], bit))
     tx_offset = abs((run_low + run_high) / 2 - (vtn + vdd - vtp) / 2)
     rx_offset = parameter(tran, "offset")
     rx_sensitivity = vih - vil
@@ -193,26 +203,28 @@ def link_figures(dc, tran, line):
     figures["snr"] = noise.snr(worst_swing, noise_total)
 
     # DELAYS
-    lost = sum(delay is None for delay in data_delays + idle_delays + return_delays)
+    lost = sum(delay is None for delay in data_delays + idle_delays["a"] + return_delays)
     figures["lost_edges"] = lost
-    if None not in data_delays:
-        figures["delay_ns"] = max(data_delays) * 1e9
-    if None not in idle_delays:
-        figures["delay_idle_ns"] = max(idle_delays) * 1e9
-    every = [delay for delay in data_delays + idle_delays + return_delays if delay is not None]
+    if None not in source_delays:
+        figures["delay_ns"] = max(source_delays) * 1e9
+    if None not in idle_delays["in"]:
+        figures["delay_idle_ns"] = max(idle_delays["in"]) * 1e9
+    if None not in idle_delays["a"]:
+        figures["delay_idle_a_ns"] = max(idle_delays["a"]) * 1e9
+    every = [delay for delay in data_delays + idle_delays["a"] + return_delays if delay is not None]
     if every:
         figures["delay_least_ns"] = min(every) * 1e9
 
     # ENERGY AND CURRENTS
     time = supply.scale
+    energies = {}
+    for part, source_name in (("source", "i(vsrc1)"), ("driver", "i(vdrv1)"), ("receiver", "i(vrx1)")):
+        power = [-vdd * current for current in vector(tran, source_name, TRAN_FILE)]
+        energies[part] = integral(time, power, energy_start, stop, source_name) / pattern * 1e12
+    figures["energy_bit_pj"] = sum(energies.values())
+    figures["energy_source_bit_pj"] = energies["source"]
+    figures["energy_driver_bit_pj"] = energies["driver"]
     driver_current = vector(tran, "i(vdrv1)", TRAN_FILE)
-    receiver_current = vector(tran, "i(vrx1)", TRAN_FILE)
-    driver_power = [-vdd * current for current in driver_current]
-    receiver_power = [-vdd * current for current in receiver_current]
-    driver_energy = integral(time, driver_power, energy_start, stop)
-    receiver_energy = integral(time, receiver_power, energy_start, stop)
-    figures["energy_bit_pj"] = (driver_energy + receiver_energy) / pattern * 1e12
-    figures["energy_driver_bit_pj"] = driver_energy / pattern * 1e12
     driver = Wave(time, [abs(current) for current in driver_current], "|i(vdrv1)|")
     figures["peak_vdd_ma"] = driver.greatest(start, stop) * 1e3
     static = [abs(vector(tran, f"i(vdrv{copy})", TRAN_FILE)[0]) for copy in (4, 5)]
@@ -228,7 +240,7 @@ def link_figures(dc, tran, line):
     nodes = [Wave(line_time, line[name], name) for name in names]
     charge = 0.0
     for index in range(prefix + pattern, last_bit + 1):
-        if data.at((index + 0.5) * bit) > half:
+        if source.at((index + 0.5) * bit) > half:
             charge += sum(c * (node.at((index + 1) * bit) - node.at(index * bit))
                           for c, node in zip(capacitances, nodes))
     figures["eq1_bit_pj"] = vdd * charge / pattern * 1e12

@@ -4,7 +4,7 @@ import sys
 
 import script
 import transfer
-from waves import MeasureError, first_value, vector
+from waves import MeasureError, Wave, first_value, vector
 
 DC_FILE = "rx_dc.raw"
 IDLE_SUPPLIES = ("i(vidle_low)", "i(vidle_half)", "i(vidle_high)")
@@ -30,14 +30,14 @@ def rx_figures(dc):
         raise MeasureError(f"{DC_FILE}: the half-supply input is at {half:g} V, not at {vdd / 2:g} V")
 
     # ENABLED
-    vil, vih = transfer.unity_gain_points(sweep, vector(dc, "v(ysweep)", DC_FILE))
-    trip = first_value(dc, "v(trip)", DC_FILE)
-    if not 0 < trip < vdd:
-        raise MeasureError(f"{DC_FILE}: the trip point {trip:g} V lies outside the supply")
+    output = vector(dc, "v(ysweep)", DC_FILE)
+    vil, vih = transfer.unity_gain_points(sweep, output)
+    trip = transfer.switching_point(sweep, output, vdd)
+    supply = Wave(sweep, [abs(current) for current in vector(dc, "i(vsweep_dd)", DC_FILE)], "i(vsweep_dd)")
     figures["trip_v"] = trip
     figures["vil_v"] = vil
     figures["vih_v"] = vih
-    figures["crowbar_ua"] = abs(first_value(dc, "i(vtrip)", DC_FILE)) * 1e6
+    figures["crowbar_ua"] = supply.at(trip) * 1e6
 
     # DISABLED
     figures["idle_ua"] = worst_magnitude([first_value(dc, name, DC_FILE) for name in IDLE_SUPPLIES]) * 1e6

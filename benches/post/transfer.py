@@ -25,6 +25,16 @@ def unity_gain_points(sweep, output):
     return falling[0], rising[-1]
 
 
+def switching_point(sweep, output, vdd):
+    """Trip point: the input where an inverting curve first falls through half the supply. A receiver of
+    three inverting stages with A tied to Y would ring in a transient, so no bench ties them."""
+    curve = Wave(sweep, output, "transfer curve")
+    found = curve.crossings(vdd / 2, rising=False)
+    if not found:
+        raise MeasureError("transfer curve: the output never falls through half the supply")
+    return found[0]
+
+
 def threshold(sweep, current, name):
     """Gate-source voltage at which the drain current magnitude first reaches 100 nA."""
     magnitude = Wave(sweep, [abs(value) for value in current], name)

@@ -68,9 +68,9 @@ class Wave:
         return found[0] if found else None
 
 
-def integral(scale, values, start, stop):
+def integral(scale, values, start, stop, name="wave"):
     """Trapezoidal integral of a sampled quantity over [start, stop]."""
-    wave = Wave(scale, values)
+    wave = Wave(scale, values, name)
     first = bisect.bisect_right(scale, start)
     last = bisect.bisect_left(scale, stop)
     times = [start] + scale[first:last] + [stop]

@@ -65,22 +65,25 @@ bool is_name(const std::string& text) {
 
 // DECK TEXT
 
-// $ROOT, where no letter, digit or _ follows, and ${ROOT}, as the sign-off tool reads them.
-std::string with_root(const std::string& text, const std::string& root) {
+// $NAME, where no letter, digit or _ follows, and ${NAME}, as the sign-off tool reads $ROOT and $PDK_ROOT.
+std::string with_variable(const std::string& text, const std::string& name, const std::string& value) {
+    const std::string plain = "$" + name;
+    const std::string braced = "${" + name + "}";
     std::string result;
     std::size_t i = 0;
     while (i < text.size()) {
-        if (text.compare(i, 7, "${ROOT}") == 0) {
-            result += root;
-            i += 7;
+        if (text.compare(i, braced.size(), braced) == 0) {
+            result += value;
+            i += braced.size();
             continue;
         }
-        if (text.compare(i, 5, "$ROOT") == 0) {
-            bool word_follows = i + 5 < text.size() &&
-                                (std::isalnum(static_cast<unsigned char>(text[i + 5])) || text[i + 5] == '_');
+        if (text.compare(i, plain.size(), plain) == 0) {
+            std::size_t after = i + plain.size();
+            bool word_follows = after < text.size() &&
+                                (std::isalnum(static_cast<unsigned char>(text[after])) || text[after] == '_');
             if (!word_follows) {
-                result += root;
-                i += 5;
+                result += value;
+                i = after;
                 continue;
             }
         }
@@ -223,7 +226,11 @@ RunError::RunError(std::vector<VoidRun> runs, std::size_t not_started)
 // DECK ASSEMBLY
 
 std::string assemble_deck(const std::string& deck_text, const RunRequest& request, const RunPlaces& places) {
-    std::vector<std::string> lines = split_lines(with_root(deck_text, places.project_root.string()));
+    // Kit cells such as the source gate of the link come from the kit's own SPICE library, which a deck
+    // includes through $PDK_ROOT.
+    std::string expanded = with_variable(deck_text, "ROOT", places.project_root.string());
+    expanded = with_variable(expanded, "PDK_ROOT", places.pdk_root.string());
+    std::vector<std::string> lines = split_lines(expanded);
     if (lines.empty())
         throw std::invalid_argument(fmt::format("deck {} is empty", request.deck.string()));
 

@@ -16,29 +16,39 @@ Link bench with ideal sources in place of the driver, the line and the receiver
 .param low=0.32 high=0.86 idle_low=0.33 idle_high=0.88
 .param rise_delay=1.4n fall_delay=1.6n
 .param idle_delay4=2.5n return_delay4=1.1n idle_delay5=2.2n return_delay5=1.3n
-.param trip_level=0.6 vil=0.55 vih=0.65 vtn=0.36 vtp=0.40
+.param source_delay=0.1n source_static=1u source_peak=3m
+.param vil=0.55 vih=0.65 vtn=0.36 vtp=0.40
 .param driver_static=2u receiver_static=15u
 .param rise_peak=2m fall_peak=0.2m prefix_peak=6m output_peak=0.1m
 
 * SUPPLIES
 vss vss 0 0
 vdd vdd 0 {vdd}
+vsrc1 vsrc1 0 {vdd}
 vdrv1 vdrv1 0 {vdd}
 vrx1 vrx1 0 {vdd}
 vdrv2 vdrv2 0 {vdd}
 vdrv4 vdrv4 0 {vdd}
 vdrv5 vdrv5 0 {vdd}
-vtrip vtrip 0 {vdd}
 
 * STIMULI
-va a 0 pwl(0 0
+vin in 0 pwl(0 0
 + {1*bit} 0 {1*bit+edge} {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd}
 + {4*bit} {vdd} {4*bit+edge} 0
 + {5*bit} 0 {5*bit+edge} {vdd} {6*bit} {vdd} {6*bit+edge} 0 {7*bit} 0 {7*bit+edge} {vdd}
 + {15*bit} {vdd} {15*bit+edge} 0 {23*bit} 0 {23*bit+edge} {vdd} {24*bit} {vdd} {24*bit+edge} 0
 + {25*bit} 0 {25*bit+edge} {vdd} {33*bit} {vdd} {33*bit+edge} 0)
-va4 a4 0 pwl(0 {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd})
-va5 a5 0 pwl(0 0 {2*bit} 0 {2*bit+edge} {vdd} {3*bit} {vdd} {3*bit+edge} 0)
+vin4 in4 0 pwl(0 {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd})
+vin5 in5 0 pwl(0 0 {2*bit} 0 {2*bit+edge} {vdd} {3*bit} {vdd} {3*bit+edge} 0)
+* A follows each ramp after the kit gate's delay.
+va a 0 pwl(0 0
++ {1*bit} 0 {1*bit+edge} {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd}
++ {4*bit} {vdd} {4*bit+edge} 0
++ {5*bit} 0 {5*bit+edge} {vdd} {6*bit} {vdd} {6*bit+edge} 0 {7*bit} 0 {7*bit+edge} {vdd}
++ {15*bit} {vdd} {15*bit+edge} 0 {23*bit} 0 {23*bit+edge} {vdd} {24*bit} {vdd} {24*bit+edge} 0
++ {25*bit} 0 {25*bit+edge} {vdd} {33*bit} {vdd} {33*bit+edge} 0) td={source_delay}
+va4 a4 0 pwl(0 {vdd} {2*bit} {vdd} {2*bit+edge} 0 {3*bit} 0 {3*bit+edge} {vdd}) td={source_delay}
+va5 a5 0 pwl(0 0 {2*bit} 0 {2*bit+edge} {vdd} {3*bit} {vdd} {3*bit+edge} 0) td={source_delay}
 vagg agg 0 pwl(0 0 {19*bit} 0 {19*bit+edge} {vdd} {29*bit} {vdd} {29*bit+edge} 0)
 ven en 0 {vdd}
 vsweep sweep 0 0
@@ -75,18 +85,18 @@ vy1 y1 0 pwl(0 {vdd}
 + {5*bit+rise_delay} {vdd} {5*bit+edge+rise_delay} 0 {6*bit+fall_delay} 0 {6*bit+edge+fall_delay} {vdd}
 + {7*bit+rise_delay} {vdd} {7*bit+edge+rise_delay} 0 {15*bit+fall_delay} 0 {15*bit+edge+fall_delay} {vdd}
 + {23*bit+rise_delay} {vdd} {23*bit+edge+rise_delay} 0 {24*bit+fall_delay} 0 {24*bit+edge+fall_delay} {vdd}
-+ {25*bit+rise_delay} {vdd} {25*bit+edge+rise_delay} 0 {33*bit+fall_delay} 0 {33*bit+edge+fall_delay} {vdd})
++ {25*bit+rise_delay} {vdd} {25*bit+edge+rise_delay} 0 {33*bit+fall_delay} 0 {33*bit+edge+fall_delay} {vdd}) td={source_delay}
 by2 y2 0 v = v(y1)
 by3 y3 0 v = v(y1)
 vy4 y4 0 pwl(0 0 {2*bit+idle_delay4} 0 {2*bit+edge+idle_delay4} {vdd}
-+ {3*bit+return_delay4} {vdd} {3*bit+edge+return_delay4} 0)
++ {3*bit+return_delay4} {vdd} {3*bit+edge+return_delay4} 0) td={source_delay}
 vy5 y5 0 pwl(0 {vdd} {2*bit+idle_delay5} {vdd} {2*bit+edge+idle_delay5} 0
-+ {3*bit+return_delay5} 0 {3*bit+edge+return_delay5} {vdd})
-vtrip_level trip 0 {trip_level}
++ {3*bit+return_delay5} 0 {3*bit+edge+return_delay5} {vdd}) td={source_delay}
 
 * SUPPLY CURRENTS
 * Driver: a triangle of 1 ns at each input edge of the measured cycle and a larger one in the
-* prefix, which the peak must leave out. Receiver: a triangle of 0.4 ns at each output edge.
+* prefix, which the peak must leave out. Receiver: a triangle of 0.4 ns at each output edge. Kit
+* gate: a triangle of 0.2 ns at each rising edge of A in the measured cycle.
 idrv1 vdrv1 0 pwl(0 {driver_static}
 + {3*bit+0.2n} {driver_static} {3*bit+0.7n} {driver_static+prefix_peak} {3*bit+1.2n} {driver_static}
 + {23*bit+0.2n} {driver_static} {23*bit+0.7n} {driver_static+rise_peak} {23*bit+1.2n} {driver_static}
@@ -94,14 +104,19 @@ idrv1 vdrv1 0 pwl(0 {driver_static}
 + {25*bit+0.2n} {driver_static} {25*bit+0.7n} {driver_static+rise_peak} {25*bit+1.2n} {driver_static}
 + {33*bit+0.2n} {driver_static} {33*bit+0.7n} {driver_static+fall_peak} {33*bit+1.2n} {driver_static})
 irx1 vrx1 0 pwl(0 {receiver_static}
-+ {23*bit+edge/2+rise_delay-0.2n} {receiver_static} {23*bit+edge/2+rise_delay} {receiver_static+output_peak}
-+ {23*bit+edge/2+rise_delay+0.2n} {receiver_static}
-+ {24*bit+edge/2+fall_delay-0.2n} {receiver_static} {24*bit+edge/2+fall_delay} {receiver_static+output_peak}
-+ {24*bit+edge/2+fall_delay+0.2n} {receiver_static}
-+ {25*bit+edge/2+rise_delay-0.2n} {receiver_static} {25*bit+edge/2+rise_delay} {receiver_static+output_peak}
-+ {25*bit+edge/2+rise_delay+0.2n} {receiver_static}
-+ {33*bit+edge/2+fall_delay-0.2n} {receiver_static} {33*bit+edge/2+fall_delay} {receiver_static+output_peak}
-+ {33*bit+edge/2+fall_delay+0.2n} {receiver_static})
++ {23*bit+edge/2+source_delay+rise_delay-0.2n} {receiver_static} {23*bit+edge/2+source_delay+rise_delay} {receiver_static+output_peak}
++ {23*bit+edge/2+source_delay+rise_delay+0.2n} {receiver_static}
++ {24*bit+edge/2+source_delay+fall_delay-0.2n} {receiver_static} {24*bit+edge/2+source_delay+fall_delay} {receiver_static+output_peak}
++ {24*bit+edge/2+source_delay+fall_delay+0.2n} {receiver_static}
++ {25*bit+edge/2+source_delay+rise_delay-0.2n} {receiver_static} {25*bit+edge/2+source_delay+rise_delay} {receiver_static+output_peak}
++ {25*bit+edge/2+source_delay+rise_delay+0.2n} {receiver_static}
++ {33*bit+edge/2+source_delay+fall_delay-0.2n} {receiver_static} {33*bit+edge/2+source_delay+fall_delay} {receiver_static+output_peak}
++ {33*bit+edge/2+source_delay+fall_delay+0.2n} {receiver_static})
+isrc1 vsrc1 0 pwl(0 {source_static}
++ {23*bit+source_delay} {source_static} {23*bit+source_delay+0.1n} {source_static+source_peak}
++ {23*bit+source_delay+0.2n} {source_static}
++ {25*bit+source_delay} {source_static} {25*bit+source_delay+0.1n} {source_static+source_peak}
++ {25*bit+source_delay+0.2n} {source_static})
 idrv4 vdrv4 0 0.3u
 idrv5 vdrv5 0 0.5u
 
@@ -112,7 +127,7 @@ idrv5 vdrv5 0 0.5u
 .param knot0={vil-foot} knot1={vil+knee} knot2={vil+knee+bend}
 .param knot3={vih-knee-bend} knot4={vih-knee} knot5={vih+foot}
 .param gentle={(foot+knee)/foot}
-.param steep={(0.995*vdd-(foot+knee+bend)*gentle)/(bend+knot3-knot2)}
+.param steep={(vdd-(foot+knee+bend)*gentle)/(bend+knot3-knot2)}
 .param curve0={-gentle/(knot1-knot0)} curve1={(gentle-steep)/(knot2-knot1)}
 .param curve3={(steep-gentle)/(knot4-knot3)} curve4={gentle/(knot5-knot4)}
 bysweep ysweep 0 v = vdd + curve0/2*pow(max(v(sweep)-knot0,0),2)
@@ -157,7 +172,7 @@ else
     write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(xline1.n3) v(xline1.n4) v(xline1.n5) v(xline1.n6) v(xline1.n7) v(xline1.n8) v(xline1.n9) v(xline1.n10) v(xline1.n11) v(far1)
   end
 end
-write link_tran.raw v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(trip) v(vdd) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
 rusage time
 .endc
 

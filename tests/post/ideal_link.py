@@ -25,10 +25,12 @@ OUTPUT_RAMP = 200e-12
 BUMP_HALF_WIDTH = 0.5e-9
 DRIVER_PULSE_START = 0.2e-9
 DRIVER_PULSE_WIDTH = 1e-9
+SOURCE_PULSE_WIDTH = 0.2e-9
 RECEIVER_PULSE_WIDTH = 0.4e-9
 GRID_STEP = 0.5e-9
 
-# Transfer curve: slope 0 at VIL - FOOT, -1 at VIL, steepest from VIL + KNEE + BEND to VIH - KNEE - BEND
+# Transfer curve: slope 0 at VIL - FOOT, -1 at VIL, steepest from VIL + KNEE + BEND to VIH - KNEE - BEND.
+# It falls from vdd to 0 and is symmetric, so it passes vdd / 2 halfway between VIL and VIH, the trip point.
 FOOT = 0.2
 KNEE = 0.01
 BEND = 0.01
@@ -36,9 +38,9 @@ SWEEP_STEP = 0.002
 THRESHOLD_CURRENT = 100e-9
 
 VECTORS_DC = ["v(v-sweep)", "v(sweep)", "v(ysweep)", "i(vvtn_d)", "i(vvtp_d)", "v(vdd)"]
-VECTORS_TRAN = ["time", "v(a)", "v(a4)", "v(a5)", "v(agg)", "v(x1)", "v(far1)", "v(y1)", "v(far2)", "v(y2)",
-                "v(far3)", "v(y3)", "v(x4)", "v(far4)", "v(y4)", "v(x5)", "v(far5)", "v(y5)", "v(trip)",
-                "v(vdd)", "i(vdrv1)", "i(vrx1)", "i(vdrv4)", "i(vdrv5)", "v(p_line)", "v(p_load)",
+VECTORS_TRAN = ["time", "v(in)", "v(in4)", "v(in5)", "v(a)", "v(a4)", "v(a5)", "v(agg)", "v(x1)", "v(far1)", "v(y1)", "v(far2)", "v(y2)",
+                "v(far3)", "v(y3)", "v(x4)", "v(far4)", "v(y4)", "v(x5)", "v(far5)", "v(y5)",
+                "v(vdd)", "i(vsrc1)", "i(vdrv1)", "i(vrx1)", "i(vdrv4)", "i(vdrv5)", "v(p_line)", "v(p_load)",
                 "v(p_coupling)", "v(p_offset)", "v(p_bit)", "v(p_prefix)", "v(p_pattern)", "v(p_wire_c)",
                 "v(p_far_c)"]
 
@@ -64,7 +66,6 @@ class Link:
     sweep_end: float = None
 
     # receiver and thresholds
-    trip: float = 0.60
     vil: float = 0.55
     vih: float = 0.65
     vtn: float = 0.36
@@ -78,7 +79,10 @@ class Link:
     idle_low: float = 0.30
     idle_high: float = 0.88
 
-    # output delay after the input edge at the start of a bit; None leaves the output where it is
+    # delay of the kit gate from its input to A
+    source_delay: float = 0.1e-9
+
+    # output delay after the edge of A at the start of a bit; None leaves the output where it is
     rise_delay: float = 1.4e-9
     fall_delay: float = 1.6e-9
     delays: dict = dataclasses.field(default_factory=dict)
@@ -96,6 +100,8 @@ class Link:
     fall_charge: float = 0.1e-12
     charges: dict = dataclasses.field(default_factory=dict)
     receiver_static: float = 15e-6
+    source_static: float = 1e-6
+    source_charge: float = 0.3e-12  # each rising edge of A
     receiver_charge: float = 0.02e-12
     idle_static: tuple = (0.3e-6, 0.5e-6)
 
@@ -139,12 +145,12 @@ def femto(seconds):
     return round(seconds / FEMTOSECOND)
 
 
-def stimulus(bits, vdd):
+def stimulus(bits, vdd, delay=0.0):
     points = [(0, bits[0] * vdd)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            points.append((femto(bit_time(index)), bits[index - 1] * vdd))
-            points.append((femto(bit_time(index) + EDGE), bits[index] * vdd))
+            points.append((femto(bit_time(index) + delay), bits[index - 1] * vdd))
+            points.append((femto(bit_time(index) + delay + EDGE), bits[index] * vdd))
     return points
 
 
@@ -160,9 +166,10 @@ def far_end(levels, excursions):
     return points
 
 
-def response(bits, delays, vdd):
+def response(bits, delays, vdd, lag):
     """Inverted output and the times where it passes half the supply; delays maps the bit index of
-    each input edge to its delay, or to None where the output stays put."""
+    each input edge to its delay after A, which follows the input by lag, or to None where the
+    output stays put."""
     state = 1 - bits[0]
     points = [(0, state * vdd)]
     passes = []
@@ -173,7 +180,7 @@ def response(bits, delays, vdd):
         target = 1 - bits[index]
         if delay is None or target == state:
             continue
-        middle = bit_time(index) + EDGE / 2 + delay
+        middle = bit_time(index) + EDGE / 2 + lag + delay
         points.append((femto(middle - OUTPUT_RAMP / 2), state * vdd))
         points.append((femto(middle + OUTPUT_RAMP / 2), target * vdd))
         passes.append(middle)
@@ -220,7 +227,7 @@ def transfer_knots(link):
     last = link.vih - KNEE - BEND
     if link.vil - FOOT < 0 or link.vih + FOOT > link.vdd or last < first:
         raise ValueError(f"VIL {link.vil:g} V and VIH {link.vih:g} V leave no room for the curve")
-    steep = (0.995 * link.vdd - (FOOT + KNEE + BEND) * gentle) / (BEND + last - first)
+    steep = (link.vdd - (FOOT + KNEE + BEND) * gentle) / (BEND + last - first)
     return [(link.vil - FOOT, 0.0), (link.vil + KNEE, -gentle), (first, -steep),
             (last, -steep), (link.vih - KNEE, -gentle), (link.vih + FOOT, 0.0)]
 
@@ -267,10 +274,14 @@ def tran_and_line_tables(link):
 
     # INPUTS AND FAR ENDS
     data_levels = [link.level(index) for index in range(bits)]
+    lag = link.source_delay
     waves = {
-        "v(a)": stimulus(DATA_BITS, vdd),
-        "v(a4)": stimulus(IDLE_HIGH_BITS, vdd),
-        "v(a5)": stimulus(IDLE_LOW_BITS, vdd),
+        "v(in)": stimulus(DATA_BITS, vdd),
+        "v(in4)": stimulus(IDLE_HIGH_BITS, vdd),
+        "v(in5)": stimulus(IDLE_LOW_BITS, vdd),
+        "v(a)": stimulus(DATA_BITS, vdd, lag),
+        "v(a4)": stimulus(IDLE_HIGH_BITS, vdd, lag),
+        "v(a5)": stimulus(IDLE_LOW_BITS, vdd, lag),
         "v(agg)": stimulus(NEIGHBOUR_BITS, vdd),
         "v(far1)": far_end(data_levels, link.excursions),
         "v(far4)": far_end([link.high] * 2 + [link.idle_low] + [link.high] * 38, {}),
@@ -281,17 +292,21 @@ def tran_and_line_tables(link):
 
     # OUTPUTS
     data_delays = {index: link.delay(index) for index in range(1, bits)}
-    waves["v(y1)"], passes = response(DATA_BITS, data_delays, vdd)
-    waves["v(y4)"], _ = response(IDLE_HIGH_BITS, {2: link.idle_delays[4], 3: link.return_delays[4]}, vdd)
-    waves["v(y5)"], _ = response(IDLE_LOW_BITS, {2: link.idle_delays[5], 3: link.return_delays[5]}, vdd)
+    waves["v(y1)"], passes = response(DATA_BITS, data_delays, vdd, lag)
+    waves["v(y4)"], _ = response(IDLE_HIGH_BITS, {2: link.idle_delays[4], 3: link.return_delays[4]}, vdd, lag)
+    waves["v(y5)"], _ = response(IDLE_LOW_BITS, {2: link.idle_delays[5], 3: link.return_delays[5]}, vdd, lag)
 
     # SUPPLY CURRENTS
-    # The driver draws a pulse at each input edge and the receiver one at each output edge.
+    # The driver draws a pulse at each input edge, the kit gate one at each rising edge of A and the
+    # receiver one at each output edge.
     driver = [(bit_time(index) + DRIVER_PULSE_START, DRIVER_PULSE_WIDTH,
                2 * link.charge(index) / DRIVER_PULSE_WIDTH)
               for index in range(1, bits) if DATA_BITS[index] != DATA_BITS[index - 1]]
     receiver = [(middle - RECEIVER_PULSE_WIDTH / 2, RECEIVER_PULSE_WIDTH,
                  2 * link.receiver_charge / RECEIVER_PULSE_WIDTH) for middle in passes]
+    source = [(bit_time(index) + lag, SOURCE_PULSE_WIDTH, 2 * link.source_charge / SOURCE_PULSE_WIDTH)
+              for index in range(1, bits) if DATA_BITS[index] > DATA_BITS[index - 1]]
+    waves["source"] = triangles(link.source_static, source)
     waves["driver"] = triangles(link.driver_static, driver)
     waves["receiver"] = triangles(link.receiver_static, receiver)
 
@@ -311,6 +326,9 @@ def tran_and_line_tables(link):
     near_gain = gains[0]
     columns = {
         "time": [moment * FEMTOSECOND for moment in grid],
+        "v(in)": sampled["v(in)"],
+        "v(in4)": sampled["v(in4)"],
+        "v(in5)": sampled["v(in5)"],
         "v(a)": sampled["v(a)"],
         "v(a4)": sampled["v(a4)"],
         "v(a5)": sampled["v(a5)"],
@@ -328,8 +346,8 @@ def tran_and_line_tables(link):
         "v(x5)": [near_gain * value for value in sampled["v(far5)"]],
         "v(far5)": sampled["v(far5)"],
         "v(y5)": sampled["v(y5)"],
-        "v(trip)": [link.trip] * count,
         "v(vdd)": [vdd] * count,
+        "i(vsrc1)": [-value for value in sampled["source"]],
         "i(vdrv1)": [-value for value in sampled["driver"]],
         "i(vrx1)": [-value for value in sampled["receiver"]],
         "i(vdrv4)": [-link.idle_static[0]] * count,

@@ -36,6 +36,8 @@ NOISE_HIGH = 0.05 + 0.025 + COMMON + SENSITIVITY
 # followed by one output edge, over 180 ns of static current.
 DRIVER_CHARGE = 2 * 1.0e-12 + 2 * 0.1e-12 + 2e-6 * 180e-9
 RECEIVER_CHARGE = 4 * 0.02e-12 + 15e-6 * 180e-9
+SOURCE_CHARGE = 2 * 0.3e-12 + 1e-6 * 180e-9
+SOURCE_DELAY = 0.1
 
 # pi3 nodes C/6, C/3, C/3, C/6 swing 1.3, 1.2, 1.1 and 1 times the far end, which rises by the swing
 # in bits 23 and 25.
@@ -65,10 +67,12 @@ DEFAULT = {
     "high_noise_margin_v": 0.86 - 0.65 - (NOISE_HIGH - SENSITIVITY),
     "snr": 0.5 * SWING / NOISE_HIGH,
     "lost_edges": 0,
-    "delay_ns": 1.6,
-    "delay_idle_ns": 2.5,
+    "delay_ns": 1.6 + SOURCE_DELAY,
+    "delay_idle_ns": 2.5 + SOURCE_DELAY,
+    "delay_idle_a_ns": 2.5,
     "delay_least_ns": 1.1,
-    "energy_bit_pj": VDD * (DRIVER_CHARGE + RECEIVER_CHARGE) / 18 * 1e12,
+    "energy_bit_pj": VDD * (DRIVER_CHARGE + RECEIVER_CHARGE + SOURCE_CHARGE) / 18 * 1e12,
+    "energy_source_bit_pj": VDD * SOURCE_CHARGE / 18 * 1e12,
     "energy_driver_bit_pj": VDD * DRIVER_CHARGE / 18 * 1e12,
     "peak_vdd_ma": (2e-6 + 2 * 1.0e-12 / 1e-9) * 1e3,
     "static_ua": 0.5,
@@ -116,8 +120,8 @@ def write_commands(path):
 
 class SameShapeAsBench(unittest.TestCase):
     def test_stimuli_match_the_bench(self):
-        for source, bits in (("va", ideal_link.DATA_BITS), ("va4", ideal_link.IDLE_HIGH_BITS),
-                             ("va5", ideal_link.IDLE_LOW_BITS), ("vagg", ideal_link.NEIGHBOUR_BITS)):
+        for source, bits in (("vin", ideal_link.DATA_BITS), ("vin4", ideal_link.IDLE_HIGH_BITS),
+                             ("vin5", ideal_link.IDLE_LOW_BITS), ("vagg", ideal_link.NEIGHBOUR_BITS)):
             with self.subTest(source=source):
                 made = [(moment * ideal_link.FEMTOSECOND, value)
                         for moment, value in ideal_link.stimulus(bits, VDD)]
@@ -139,7 +143,7 @@ class SameShapeAsBench(unittest.TestCase):
 
     def test_ideal_deck_matches_the_bench(self):
         self.assertEqual(write_commands(IDEAL_DECK), write_commands(BENCH))
-        for source in ("va", "va4", "va5", "vagg"):
+        for source in ("vin", "vin4", "vin5", "vagg"):
             with self.subTest(source=source):
                 self.assertEqual(pwl_points(IDEAL_DECK, source), pwl_points(BENCH, source))
 
@@ -209,10 +213,10 @@ BOUND_CASES = [
     ("swing_frac", {"excursions": {15: 0.15 * VDD, 25: 0.851 * VDD}}, 0.701, 0.70, "max", False),
     ("snr", {"crosstalk_bumps": crosstalk(high=0.5 * SWING / 1.01 - HIGH_NOISE_REST)}, 1.01, 1.0, "min", True),
     ("snr", {"crosstalk_bumps": crosstalk(high=0.5 * SWING / 0.99 - HIGH_NOISE_REST)}, 0.99, 1.0, "min", False),
-    ("delay_ns", {"delays": {24: 4.99e-9}}, 4.99, 5.0, "max", True),
-    ("delay_ns", {"delays": {24: 5.01e-9}}, 5.01, 5.0, "max", False),
-    ("delay_idle_ns", {"idle_delays": {4: 8.99e-9, 5: 2.2e-9}}, 8.99, 9.0, "max", True),
-    ("delay_idle_ns", {"idle_delays": {4: 9.01e-9, 5: 2.2e-9}}, 9.01, 9.0, "max", False),
+    ("delay_ns", {"delays": {24: 4.89e-9}}, 4.99, 5.0, "max", True),
+    ("delay_ns", {"delays": {24: 4.91e-9}}, 5.01, 5.0, "max", False),
+    ("delay_idle_ns", {"idle_delays": {4: 8.89e-9, 5: 2.2e-9}}, 8.99, 9.0, "max", True),
+    ("delay_idle_ns", {"idle_delays": {4: 8.91e-9, 5: 2.2e-9}}, 9.01, 9.0, "max", False),
     ("static_ua", {"idle_static": (0.3e-6, 0.99e-6)}, 0.99, 1.0, "max", True),
     ("static_ua", {"idle_static": (0.3e-6, 1.01e-6)}, 1.01, 1.0, "max", False),
 ]
@@ -275,10 +279,10 @@ class WorstOfSeveral(unittest.TestCase):
         # bit 5 holds the first edge after the prefix, bit 33 the last
         for bit in (5, 33):
             with self.subTest(bit=bit):
-                self.check("delay_ns", 4.0, delays={bit: 4.0e-9})
+                self.check("delay_ns", 4.0 + SOURCE_DELAY, delays={bit: 4.0e-9})
 
     def test_prefix_edge_left_out(self):
-        self.check("delay_ns", 1.6, delays={3: 8.0e-9})
+        self.check("delay_ns", 1.6 + SOURCE_DELAY, delays={3: 8.0e-9})
         self.check("delay_least_ns", 1.1, delays={2: 0.3e-9})
 
     def test_fastest_edge_of_each_kind(self):
@@ -287,8 +291,22 @@ class WorstOfSeveral(unittest.TestCase):
         self.check("delay_least_ns", 0.7, return_delays={4: 1.1e-9, 5: 0.7e-9})
 
     def test_worse_idle_polarity(self):
-        self.check("delay_idle_ns", 3.0, idle_delays={4: 3.0e-9, 5: 2.0e-9})
-        self.check("delay_idle_ns", 3.0, idle_delays={4: 2.0e-9, 5: 3.0e-9})
+        for name, lag in (("delay_idle_ns", SOURCE_DELAY), ("delay_idle_a_ns", 0.0)):
+            with self.subTest(figure=name):
+                self.check(name, 3.0 + lag, idle_delays={4: 3.0e-9, 5: 2.0e-9})
+                self.check(name, 3.0 + lag, idle_delays={4: 2.0e-9, 5: 3.0e-9})
+
+    def test_delays_follow_the_source_gate(self):
+        found = figures(source_delay=0.4e-9)
+        self.assertAlmostEqual(found["delay_ns"], 2.0, delta=TOLERANCE)
+        self.assertAlmostEqual(found["delay_idle_ns"], 2.9, delta=TOLERANCE)
+        self.assertAlmostEqual(found["delay_idle_a_ns"], 2.5, delta=TOLERANCE)
+        self.assertAlmostEqual(found["delay_least_ns"], 1.1, delta=TOLERANCE)
+
+    def test_trip_point_halfway_down_the_curve(self):
+        found = figures(vil=0.53, vih=0.63)
+        self.assertAlmostEqual(found["trip_v"], 0.58, delta=1e-6)
+        self.assertAlmostEqual(found["low_margin_v"], 0.58 - 0.32, delta=1e-6)
 
     def test_larger_static_current(self):
         self.check("static_ua", 0.7, idle_static=(0.7e-6, 0.2e-6))
@@ -368,6 +386,13 @@ class EnergyAndCurrents(unittest.TestCase):
         self.assertAlmostEqual(found["energy_bit_pj"], DEFAULT["energy_bit_pj"] + VDD * 1e-12 / 18 * 1e12,
                                delta=TOLERANCE)
 
+    def test_source_gate_counted(self):
+        found = figures(source_charge=0.5e-12)
+        more = VDD * 2 * 0.2e-12 / 18 * 1e12
+        self.assertAlmostEqual(found["energy_source_bit_pj"], DEFAULT["energy_source_bit_pj"] + more, delta=TOLERANCE)
+        self.assertAlmostEqual(found["energy_bit_pj"], DEFAULT["energy_bit_pj"] + more, delta=TOLERANCE)
+        self.assertAlmostEqual(found["energy_driver_bit_pj"], DEFAULT["energy_driver_bit_pj"], delta=TOLERANCE)
+
     def test_peak_in_the_window(self):
         # 3 pC in 1 ns peaks at 6 mA; the window starts after the prefix
         self.assertAlmostEqual(figures(charges={33: 3e-12})["peak_vdd_ma"], 6.002, delta=TOLERANCE)
@@ -382,7 +407,7 @@ class LostEdges(unittest.TestCase):
         found = figures(delays={33: None})
         self.assertEqual(found["lost_edges"], 1)
         self.assertNotIn("delay_ns", found)
-        self.assertAlmostEqual(found["delay_idle_ns"], 2.5, delta=TOLERANCE)
+        self.assertAlmostEqual(found["delay_idle_ns"], 2.5 + SOURCE_DELAY, delta=TOLERANCE)
         self.assertAlmostEqual(found["delay_least_ns"], 1.1, delta=TOLERANCE)
         for name in ("low_margin_v", "high_margin_v", "snr", "energy_driver_bit_pj", "eq1_bit_pj"):
             self.assertAlmostEqual(found[name], DEFAULT[name], delta=TOLERANCE)
@@ -397,7 +422,8 @@ class LostEdges(unittest.TestCase):
         found = figures(idle_delays={4: None, 5: 2.2e-9})
         self.assertEqual(found["lost_edges"], 2)
         self.assertNotIn("delay_idle_ns", found)
-        self.assertAlmostEqual(found["delay_ns"], 1.6, delta=TOLERANCE)
+        self.assertNotIn("delay_idle_a_ns", found)
+        self.assertAlmostEqual(found["delay_ns"], 1.6 + SOURCE_DELAY, delta=TOLERANCE)
         self.assertAlmostEqual(found["delay_least_ns"], 1.3, delta=TOLERANCE)
 
 
@@ -512,6 +538,18 @@ class MissingInput(unittest.TestCase):
         ideal_link.write_folder(self.folder, tran=tran)
         self.check_refused(r"no vector v\(far2\)")
 
+    def test_missing_source_gate_current(self):
+        _, tran, _ = ideal_link.tables(Link())
+        del tran["i(vsrc1)"]
+        ideal_link.write_folder(self.folder, tran=tran)
+        self.check_refused(r"no vector i\(vsrc1\)")
+
+    def test_garbled_source_gate_current(self):
+        _, tran, _ = ideal_link.tables(Link())
+        tran["i(vsrc1)"][len(tran["i(vsrc1)"]) // 2] = float("nan")
+        ideal_link.write_folder(self.folder, tran=tran)
+        self.check_refused("i\\(vsrc1\\): a value that is not finite")
+
     def test_missing_dc_vector(self):
         dc, _, _ = ideal_link.tables(Link())
         del dc["i(vvtp_d)"]
@@ -551,7 +589,7 @@ class MissingInput(unittest.TestCase):
 
     def test_garbled_variable_line(self):
         ideal_link.write_folder(self.folder)
-        replace_in_header(self.path("link_tran.raw"), "\t3\tv(a5)", "\tthree\tv(a5)")
+        replace_in_header(self.path("link_tran.raw"), "\t6\tv(a5)", "\tsix\tv(a5)")
         self.check_refused("unreadable variable line")
 
     def test_transient_from_another_analysis(self):

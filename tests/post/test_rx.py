@@ -15,6 +15,7 @@ from waves import MeasureError  # noqa: E402
 POST = os.path.join(ROOT, "benches", "post", "rx.py")
 IDLE_MAX_UA = 0.1
 STEP = 0.001
+BENCH_STEP = 0.00025
 VDD = 1.2
 VIL = 0.50
 VIH = 0.70
@@ -37,6 +38,11 @@ def transfer_curve(sweep):
     return output
 
 
+def crowbar_curve(sweep, peak):
+    """Supply current of the swept copy: a triangle 0.4 V wide at its base with its peak at TRIP."""
+    return [peak * max(0.0, 1 - abs(volts - TRIP) / 0.2) for volts in sweep]
+
+
 def synthetic_table(idle=(-20e-12, -30e-12, -25e-12), crowbar=-11e-6):
     sweep = [index * STEP for index in range(round(VDD / STEP) + 1)]
     points = len(sweep)
@@ -44,10 +50,9 @@ def synthetic_table(idle=(-20e-12, -30e-12, -25e-12), crowbar=-11e-6):
         "v(v-sweep)": sweep,
         "v(sweep)": sweep,
         "v(ysweep)": transfer_curve(sweep),
-        "v(trip)": [TRIP] * points,
         "v(half)": [VDD / 2] * points,
         "v(vdd)": [VDD] * points,
-        "i(vtrip)": [crowbar] * points,
+        "i(vsweep_dd)": crowbar_curve(sweep, crowbar),
         "i(vidle_low)": [idle[0]] * points,
         "i(vidle_half)": [idle[1]] * points,
         "i(vidle_high)": [idle[2]] * points,
@@ -59,7 +64,7 @@ def synthetic_table(idle=(-20e-12, -30e-12, -25e-12), crowbar=-11e-6):
 class KnownAnswers(unittest.TestCase):
     def test_enabled_figures(self):
         figures = rx.rx_figures(synthetic_table())
-        self.assertEqual(figures["trip_v"], TRIP)
+        self.assertAlmostEqual(figures["trip_v"], TRIP, places=12)
         # The slope passes -1 between the middles of the steps on either side of a bend.
         self.assertAlmostEqual(figures["vil_v"], VIL, delta=STEP)
         self.assertAlmostEqual(figures["vih_v"], VIH, delta=STEP)
@@ -129,11 +134,20 @@ class Refusals(unittest.TestCase):
         with self.assertRaises(MeasureError):
             rx.rx_figures(table)
 
-    def test_trip_point_on_a_rail(self):
+    def test_trip_point_off_the_curve(self):
+        # gain -5 between VIL and VIH, but the output stops 10 mV above half the supply
         table = synthetic_table()
-        table["v(trip)"] = [0.0] * len(table["v(trip)"])
-        with self.assertRaisesRegex(MeasureError, "trip point"):
+        table["v(ysweep)"] = [max(VDD / 2 + 0.01, value) for value in table["v(ysweep)"]]
+        with self.assertRaisesRegex(MeasureError, "half the supply"):
             rx.rx_figures(table)
+
+    def test_crowbar_read_at_the_trip_point(self):
+        # the curve moved 20 mV down: the trip point and the current's reading follow it
+        table = synthetic_table()
+        table["v(ysweep)"] = [value - 0.1 for value in table["v(ysweep)"]]
+        figures = rx.rx_figures(table)
+        self.assertAlmostEqual(figures["trip_v"], TRIP - 0.02, places=9)
+        self.assertAlmostEqual(figures["crowbar_ua"], 11.0 * (1 - 0.02 / 0.2), places=6)
 
     def test_idle_current_not_finite(self):
         table = synthetic_table()
@@ -147,7 +161,7 @@ class Refusals(unittest.TestCase):
 class PostScript(PostScriptRefusals, unittest.TestCase):
     SCRIPT = POST
     RAW_FILE = rx.DC_FILE
-    MISSING = ("i(vidle_half)", "v(trip)", "v(ysweep)")
+    MISSING = ("i(vidle_half)", "i(vsweep_dd)", "v(ysweep)")
     table = staticmethod(synthetic_table)
 
     def truncations(self, size):
@@ -185,7 +199,7 @@ class TypicalRun(unittest.TestCase):
     def test_sweep_reaches_supply(self):
         table = rawfile.read(os.path.join(self.folder, rx.DC_FILE))
         self.assertAlmostEqual(table["v(sweep)"][-1], VDD, delta=1e-6)
-        self.assertAlmostEqual(table["v(sweep)"][1] - table["v(sweep)"][0], STEP, delta=1e-9)
+        self.assertAlmostEqual(table["v(sweep)"][1] - table["v(sweep)"][0], BENCH_STEP, delta=1e-9)
 
 
 if __name__ == "__main__":

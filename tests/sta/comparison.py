@@ -28,7 +28,7 @@ EARLY = {
     "slow_1p08V_m40C": ("ss_m40C", "ss_125C"),
     "fast_1p32V_m40C": ("ff_m40C", "ff_125C"),
 }
-FIGURES = {"late": "delay_idle_ns", "early": "delay_least_ns"}
+FIGURES = {"late": "delay_idle_a_ns", "early": "delay_least_ns"}
 
 Case = namedtuple("Case", "key view corner condition figure")
 Result = namedtuple("Result", "case rise fall path bench error miss")
@@ -115,8 +115,8 @@ def table(results, rows):
         "OpenSTA times one lane: input port A, fitswing_ddcd_4 (A to X), the pi3 line as SPEF parasitics "
         "(1.7 pF, 2800 ohm), fitswing_rxen_1 (A to Y, EN tied high) and output port Y with 5 fF. A has a "
         "transition of 0.06 ns, the 100 ps edge of the link bench. The late view is read with -max and the "
-        "early view with -min. The late path is the slower edge at Y and is compared with delay_idle_ns (the "
-        "first bit after idle) at the library's own corner. The early path is the faster edge at Y and is "
+        "early view with -min. The late path is the slower edge at Y and is compared with delay_idle_a_ns (the "
+        "first bit after idle, from A) at the library's own corner. The early path is the faster edge at Y and is "
         "compared with delay_least_ns (the least delay over every edge) at each temperature that the early "
         "view covers, and it must not exceed it. The bench is benches/link.sp with line_um = -1 on the "
         f"extracted netlists. A case misses when its error is over {100 * TOLERANCE:.0f} % either way.",

@@ -125,7 +125,7 @@ def bench_figures(text, where):
         raise ReportError(f"{where}: the run is not complete (complete = {figures.get('complete')})")
     if figures.get("lost_edges") != 0.0:
         raise ReportError(f"{where}: lost_edges = {figures.get('lost_edges')}, so not every edge has a delay")
-    for name in ("delay_idle_ns", "delay_least_ns"):
+    for name in ("delay_idle_a_ns", "delay_least_ns"):
         if name not in figures:
             raise ReportError(f"{where}: no {name}")
         if figures[name] <= 0:

@@ -124,11 +124,11 @@ class BenchOutput(unittest.TestCase):
 
     def test_sample_gives_both_delays(self):
         figures = self.figures(sample("bench_tt_25C.txt"))
-        self.assertAlmostEqual(figures["delay_idle_ns"], 2.78383)
+        self.assertAlmostEqual(figures["delay_idle_a_ns"], 2.78383)
         self.assertAlmostEqual(figures["delay_least_ns"], 1.77589)
 
     def test_missing_delay_fails(self):
-        for name in ("delay_idle_ns", "delay_least_ns", "complete", "lost_edges"):
+        for name in ("delay_idle_a_ns", "delay_least_ns", "complete", "lost_edges"):
             with self.subTest(name=name):
                 lines = [line for line in sample("bench_tt_25C.txt").splitlines() if f": {name} =" not in line]
                 with self.assertRaisesRegex(reports.ReportError, name.split("_")[0]):
@@ -141,7 +141,7 @@ class BenchOutput(unittest.TestCase):
     def test_value_that_is_no_number_fails(self):
         for value in ("2.7x", "nan", "inf", ""):
             with self.subTest(value=value):
-                text = sample("bench_tt_25C.txt").replace("delay_idle_ns = 2.78383", f"delay_idle_ns = {value}")
+                text = sample("bench_tt_25C.txt").replace("delay_idle_a_ns = 2.78383", f"delay_idle_a_ns = {value}")
                 with self.assertRaises(reports.ReportError):
                     self.figures(text)
 
@@ -152,7 +152,7 @@ class BenchOutput(unittest.TestCase):
 
     def test_figure_printed_twice_fails(self):
         with self.assertRaisesRegex(reports.ReportError, "twice"):
-            self.figures(sample("bench_tt_25C.txt") + "benches/link.sp: delay_idle_ns = 1\n")
+            self.figures(sample("bench_tt_25C.txt") + "benches/link.sp: delay_idle_a_ns = 1\n")
 
     def test_empty_output_fails(self):
         with self.assertRaises(reports.ReportError):
@@ -232,7 +232,7 @@ class Pending(unittest.TestCase):
         results = [comparison.judge(LATE, 3.0, 2.5, 2.0), comparison.judge(EARLY, 1.0, 1.2, 1.0)]
         text = comparison.table(results, {LATE.key: "x"})
         self.assertIn(f"| {LATE.key} | fitswing_ls_typ_1p20V_25C (-max) | 3.0000 | 2.5000 | 3.0000 "
-                      "| tt, 1.20 V, 25 C | delay_idle_ns | 2.0000 | +50.0 % | listed miss |", text)
+                      "| tt, 1.20 V, 25 C | delay_idle_a_ns | 2.0000 | +50.0 % | listed miss |", text)
         self.assertIn(f"| {EARLY.key} | fitswing_ls_typ_1p20V_25C_early (-min) | 1.0000 | 1.2000 | 1.0000 "
                       "| tt, 1.20 V, -40 C | delay_least_ns | 1.0000 | +0.0 % | holds |", text)
 

@@ -96,6 +96,17 @@ TEST_CASE("the last .end of any case is the deck's end", "[runner]") {
     CHECK(text.rfind("  .END  \n") == text.size() - 9);
 }
 
+TEST_CASE("the kit's own files are reached through $PDK_ROOT", "[runner]") {
+    std::string text = assemble_deck("Source gate\n"
+                                     ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+                                     ".include \"${PDK_ROOT}/extra.spice\"\n"
+                                     "* $PDK_ROOTS, $PDK_ROOT_X and $ROOT/x stay apart\n",
+                                     slow_request(), places);
+    CHECK_THAT(text, ContainsSubstring(".include /kits/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"));
+    CHECK_THAT(text, ContainsSubstring(".include \"/kits/extra.spice\"\n"));
+    CHECK_THAT(text, ContainsSubstring("* $PDK_ROOTS, $PDK_ROOT_X and /project/x stay apart\n"));
+}
+
 TEST_CASE("relative netlists are included by their whole path", "[runner]") {
     RunRequest request = slow_request();
     request.netlists = {"build/spice/fitswing_rxen_1.spice"};
