@@ -1,6 +1,6 @@
 # The link bench
 
-The link bench (`benches/link.sp`) holds a DDCD to the specification. `fitswing_ddcd_4` drives a line into `fitswing_rxen_1` with EN high, and the receiver output carries 5 fF. Signoff runs the deck on the netlists of `signoff extract` at every corner, at -40, 25 and 125 C, and on every line that a row names. `benches/post/link.py` reads the three raw files that the deck writes and prints the figures.
+The link bench (`benches/link.sp`) holds a DDCD to the specification. The kit's `sg13g2_buf_2` drives A of `fitswing_ddcd_4`, which drives a line into `fitswing_rxen_1` with EN high, and the receiver output carries 5 fF. The kit gate makes the driver's input load cost delay and energy, as it would behind any real gate. It comes from the kit's SPICE library, which the deck includes through `$PDK_ROOT`. Signoff replaces it with its own Magic extraction of the kit's layout, as it does for our cells, while `fitswing sim` and the sizing loop simulate the kit's schematic. At tt, 25 C on the pi3 line the two gave the same delays and energies within 0.2 %. Signoff runs the deck on the netlists of `signoff extract` at every corner, at -40, 25 and 125 C, and on every line that a row names. `benches/post/link.py` reads the three raw files that the deck writes and prints the figures.
 
 ## Lines
 
@@ -16,17 +16,17 @@ The far-end load of 50 fF stands for the receiver's fanout and its local wiring.
 
 ## Stimuli and copies
 
-One transient holds five copies of the link, each with its own supplies, so that every figure comes from the same run.
+One transient holds five copies of the link, each with its own supplies, so that every figure comes from the same run. Each copy has its own kit gate, driven by an ideal ramp of 100 ps. The table gives the ramp.
 
 | copy | input | used for |
 |---|---|---|
-| 1 | one 0 bit, a settling prefix 1 0 1 0, then twice the pattern 1 0 1x8 0x8, 10 ns bits, 100 ps edges | levels, delays, energy, peak current |
+| 1 | one 0 bit, a settling prefix 1 0 1 0, then twice the pattern 1 0 1x8 0x8, 10 ns bits, 100 ps edges | levels, delays, energy (the kit gate on a supply of its own), peak current |
 | 2 | as copy 1, with 5 % ripple at 27 MHz on the driver's VDD | supply noise term |
 | 3 | as copy 1, on a line coupled to two full-swing neighbours that rise in the middle of the first run of 0s and fall in the middle of the second run of 1s | crosstalk term |
 | 4 | starts at its DC operating point with A high, sends one 0 bit | first bit after idle, falling |
 | 5 | starts at its DC operating point with A low, sends one 1 bit | first bit after idle, rising |
 
-A DC sweep before the transient gives the receiver's transfer curve and the 100 nA thresholds of a W = 1 um, L = 0.13 um device of each type at |Vds| = 50 mV. A further receiver copy with A tied to Y gives the trip point.
+A DC sweep before the transient gives the receiver's transfer curve and the 100 nA thresholds of a W = 1 um, L = 0.13 um device of each type at |Vds| = 50 mV. The trip point is the input at which the transfer curve falls through VDD / 2. A receiver copy with A tied to Y, which gave it before, would ring in the transient now that the receiver has three inverting stages.
 
 A bit's level is the far end at the end of that bit. Energy is taken over the second pattern, which starts and ends after eight 0s, and divided by its 18 bits.
 
@@ -34,7 +34,7 @@ A bit's level is the far end at the end of that bit. Energy is taken over the se
 
 | figure | meaning |
 |---|---|
-| trip_v, vil_v, vih_v | receiver trip point, and the inputs where the transfer curve's slope is -1 |
+| trip_v, vil_v, vih_v | receiver trip point (the transfer curve at VDD / 2), and the inputs where the curve's slope is -1 |
 | low_margin_v | trip point less the highest low level of the data pattern and of the idle 0 bit |
 | high_margin_v | lowest high level of the data pattern and of the idle 1 bit less the trip point |
 | low_floor_frac, high_ceiling_frac | lowest and highest far-end voltage over the data pattern, over VDD |
@@ -43,11 +43,13 @@ A bit's level is the far end at the end of that bit. Energy is taken over the se
 | low_noise_margin_v | VIL less the highest low level, less every term of V_N but the receiver's sensitivity |
 | high_noise_margin_v | lowest high level less VIH, less the same terms |
 | snr | equation 4, 0.5 V_S / V_N |
-| delay_ns | A to Y, both at VDD / 2, worst edge of the data pattern |
+| delay_ns | input of the kit gate to Y, both at VDD / 2, worst edge of the data pattern |
 | delay_idle_ns | the same for the idle bit, worse polarity |
-| delay_least_ns | fastest edge of the data pattern, the idle bits and the return edges after them |
+| delay_idle_a_ns | A to Y for the idle bit, worse polarity, where the driver's Liberty arc starts (the lane test) |
+| delay_least_ns | A to Y, fastest edge of the data pattern, the idle bits and the return edges after them (hold) |
 | lost_edges | edges after which Y does not follow before the next edge of A |
-| energy_bit_pj, energy_driver_bit_pj | energy per bit from the driver's and the receiver's supplies, and from the driver's alone |
+| energy_bit_pj | energy per bit from the supplies of the kit gate, the driver and the receiver |
+| energy_source_bit_pj, energy_driver_bit_pj | the same from the kit gate's supply alone, and from the driver's alone |
 | peak_vdd_ma | largest driver supply current over the data pattern |
 | static_ua | driver supply current at the DC operating point, worse of the two states |
 | eq1_bit_pj | equation 1 per bit: VDD times the charge that each line node gains over the 1 bits of the measured pattern |
