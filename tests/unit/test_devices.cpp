@@ -1,4 +1,7 @@
 #include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -38,6 +41,18 @@ CellSizes ddcd_sizes() {
         sizes.devices[name] = {800, 130, 1};
     sizes.devices["M1"] = {2960, 130, 4};
     sizes.devices["M8"] = {4480, 130, 4};
+    return sizes;
+}
+
+// The NAND2 stage at the given sizes, and the two inverters at their committed sizes.
+CellSizes rxen_sizes(Coord n_width, Coord p_width, Coord length) {
+    CellSizes sizes;
+    sizes.family = "rxen";
+    sizes.drive = 1;
+    sizes.devices = {{"MNA", {n_width, length, 1}}, {"MNEN", {n_width, length, 1}},
+                     {"MPA", {p_width, length, 1}}, {"MPEN", {p_width, length, 1}},
+                     {"MN1", {500, 130, 1}},        {"MP1", {740, 130, 1}},
+                     {"MN2", {740, 130, 1}},        {"MP2", {1120, 130, 1}}};
     return sizes;
 }
 
@@ -134,12 +149,60 @@ TEST_CASE("the DDCD schematic is the 14 devices of the plan") {
 }
 
 TEST_CASE("the receiver's pairs must match") {
-    CellSizes rx;
-    rx.family = "rxen";
-    rx.drive = 1;
-    rx.devices = {{"MNA", {740, 130, 1}}, {"MNEN", {740, 130, 1}}, {"MPA", {880, 130, 1}}, {"MPEN", {880, 130, 1}}};
-    Sizes sizes{{"fitswing_rxen_1", rx}};
+    Sizes sizes{{"fitswing_rxen_1", rxen_sizes(740, 880, 130)}};
     REQUIRE_NOTHROW(build_cell("fitswing_rxen_1", sizes, kit()));
     sizes["fitswing_rxen_1"].devices["MPEN"] = {885, 130, 1};
     REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()), ContainsSubstring("each pair needs one width"));
+}
+
+TEST_CASE("the receiver is a NAND2 and two inverters") {
+    Sizes sizes{{"fitswing_rxen_1", rxen_sizes(740, 840, 130)}};
+    CellView view = build_cell("fitswing_rxen_1", sizes, kit());
+    std::vector<std::string> ports;
+    for (const auto& port : view.schematic.ports)
+        ports.push_back(port.name);
+    REQUIRE(ports == std::vector<std::string>{"A", "EN", "Y", "VDD", "VSS"});
+    REQUIRE(view.schematic.devices.size() == 8);
+    const Device& mna = view.schematic.device("MNA");
+    REQUIRE(mna.drain == "Z1");
+    REQUIRE(mna.source == "STACK");
+    const Device& mp1 = view.schematic.device("MP1");
+    REQUIRE(mp1.drain == "Z2");
+    REQUIRE(mp1.gate == "Z1");
+    const Device& mn2 = view.schematic.device("MN2");
+    REQUIRE(mn2.drain == "Y");
+    REQUIRE(mn2.gate == "Z2");
+    REQUIRE(mn2.source == "VSS");
+}
+
+TEST_CASE("the receiver draws at both ends of its knobs within 8 sites") {
+    // The knobs of cells/grid.toml: NMOS 0.40 to 0.74 um, PMOS 0.40 to 1.12 um, every length of the ladder.
+    for (Coord length : {130, 150, 180, 200, 250, 300})
+        for (auto [n_width, p_width] : {std::pair<Coord, Coord>{400, 400}, {740, 1120}, {400, 1120}, {740, 400}}) {
+            CAPTURE(length, n_width, p_width);
+            Sizes sizes{{"fitswing_rxen_1", rxen_sizes(n_width, p_width, length)}};
+            CellView view = build_cell("fitswing_rxen_1", sizes, kit());
+            REQUIRE(view.width % 480 == 0);
+            REQUIRE(view.width <= 8 * 480);
+            REQUIRE(view.height == 3780);
+        }
+}
+
+TEST_CASE("the receiver refuses sizes that it cannot draw") {
+    Sizes sizes{{"fitswing_rxen_1", rxen_sizes(745, 840, 130)}};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()),
+                        ContainsSubstring("wider than the 740 nm diffusion window"));
+
+    sizes["fitswing_rxen_1"] = rxen_sizes(740, 840, 130);
+    sizes["fitswing_rxen_1"].devices["MP1"] = {740, 150, 1};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()),
+                        ContainsSubstring("MN1 and MP1 share one gate line, so they need one length"));
+
+    sizes["fitswing_rxen_1"] = rxen_sizes(740, 840, 130);
+    sizes["fitswing_rxen_1"].devices["MN2"] = {740, 130, 2};
+    REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()), ContainsSubstring("one finger a device"));
+
+    sizes["fitswing_rxen_1"] = rxen_sizes(740, 840, 130);
+    sizes["fitswing_rxen_1"].devices.erase("MP2");
+    REQUIRE_THROWS_WITH(build_cell("fitswing_rxen_1", sizes, kit()), ContainsSubstring("no size for device MP2"));
 }
