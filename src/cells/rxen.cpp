@@ -131,7 +131,8 @@ CellView build_rxen(const std::string& name, const CellSizes& sizes, const Techn
     StripGeometry n2 = draw.strip(inverter2_n, second_left, inverter_n_limit, name + " MN2");
     StripGeometry p2 = draw.strip(inverter2_p, second_left, inverter_p_limit, name + " MP2");
 
-    // Both pads move away from the drains, so that Y runs straight and Z1's strap reaches its pad.
+    // Both pads move left: the Z2 pad clears Y's strap, and the Z1 pad sits over Z2's column, where Z1's
+    // strap from the NAND2 reaches it.
     Box z1_pad = draw.gate_pad(n1, 0, mn1.length, n1.gate_x[0] - jog(mn1.length), pad_y, "Z1");
     draw.gate_pad(n2, 0, mn2.length, n2.gate_x[0] - inverter2_jog, pad_y, "Z2");
     draw.poly({n1.gate_x[0] - mn1.length / 2, n1.activ.y2, n1.gate_x[0] + mn1.length / 2, p1.activ.y1}, "Z1");
