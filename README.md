@@ -7,7 +7,7 @@ fitswing is a standard-cell library for IHP SG13G2 at 1.2 V built around the Dyn
 | cell | size (um) | site | pins | function |
 |---|---|---|---|---|
 | fitswing_ddcd_4 | 23.52 x 7.56 | CoreSiteDouble | A, X, VDD, VSS | X = A, reduced swing |
-| fitswing_rxen_1 | 1.92 x 3.78 | CoreSite | A, EN, Y, VDD, VSS | Y = !(A & EN) |
+| fitswing_rxen_1 | 3.36 x 3.78 | CoreSite | A, EN, Y, VDD, VSS | Y = !(A & EN) |
 
 The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The other cells of the first release (DDCD drives 2 and 8, the receiver at drive 2 and the reference buffers) are listed in `signoff/pending` until they are built, and so is everything else of the plan that does not exist yet.
 
