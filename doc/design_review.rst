@@ -25,7 +25,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        Levels and the swing are written as fractions of VDD.
      - * ``benches/link.sp`` (trip point, VIL and VIH in the same run) and its cases in ``tests/post/test_link.py``, each just past its bound
        * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner (the noise margins hold at the loop's sizes, and the swing row is pending as ``fitswing:spec:swing``)
-       * fault ``rxen_trip_high`` (VIH raised 57 mV at tt must fail the high noise margin), caught
+       * fault ``rxen_trip_high`` (the trip point raised about 50 mV at tt must fail ``rx_offset``)
        * ``plan:liberty:slow_1p08V_125C``
    * - 2
      - **The DDCD has no static level.**
@@ -165,8 +165,8 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - high
      - ``low_noise_margin_v`` and ``high_noise_margin_v`` measure each level against VIL or VIH less every other term of V_N, crosstalk included, and are bounded at zero.
      - * spec rows ``low_noise_margin`` and ``high_noise_margin`` at every corner, temperature and line end
-       * both rows hold at the loop's sizes, with at least 25 mV (``doc/sizing.md``)
-       * fault ``rxen_trip_high``, caught by ``high_noise_margin``
+       * both rows hold at the loop's sizes (``doc/sizing.md``)
+       * fault ``rxen_trip_high`` was caught by ``high_noise_margin`` until the receiver had three stages (row 40)
    * - 14
      - **The shipped Liberty lets tools use a DDCD as a buffer.**
        A user loads ``fitswing_ls_CORNER.lib`` without our DONT_USE_CELLS.
@@ -292,8 +292,8 @@ The third table holds the findings of the sizing loop's issue: cases that its ru
        The long resets of the chosen sizes put about 250 fF on A (299 fC a rising edge at tt, against 9.9 fC at the start sizes), 0.36 pJ an edge from A's driver against the 0.150 pJ a bit that the objective counts.
      - high
      - The link bench drives A through a kit gate and counts that gate's supply in the energy, and the loop runs again on it.
-     - * ``plan:sizing:input_load``
-       * ``benches/input_charge.sp`` and ``doc/sizing.md``, costs that no row bounds
+     - * the kit gate in front of A in ``benches/link.sp`` and ``energy_source_bit_pj`` (row 36)
+       * spec row ``a_cap`` on ``benches/input.sp``, and ``fitswing:spec:a_cap`` until the driver is resized
 
 The fourth table holds the findings of the characterisation's issue, from its runs and from signoff's arcs check on the first libraries.
 
@@ -361,3 +361,92 @@ The fourth table holds the findings of the characterisation's issue, from its ru
      - The probe run is kept, and its weakness listed.
      - * ``tests/flow/dont_use.sh``
        * ``tests:dont_use_synthesis_probe``
+
+The fifth table holds the third review of the plan, made after the sizing loop and the Liberty landed, and a case that its changes showed when they were built (row 45).
+
+.. list-table:: Third review: the driver's input load and the receiver's gain
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - **The link bench hid the driver's input load.**
+       A was driven from an ideal source, so the first loop chose resets of L = 10 um and 16 um.
+       A then drew 299 fC on a rising edge at tt (about 250 fF, against 8.6 fF on A of ``sg13g2_buf_8``), 0.36 pJ an edge from A's driver, and the cell grew from 7.68 um to 23.52 um.
+     - high
+     - The kit's ``sg13g2_buf_2`` drives A in every copy of the link deck, its supply is counted in ``energy_bit_pj`` and printed alone as ``energy_source_bit_pj``, and the rows' delays start at its input.
+       ``benches/input.sp`` is a signoff bench that prints ``a_cap_ff``, and spec row ``a_cap`` bounds it at 12 fF.
+     - * ``tests/characterise/source_energy.py`` (the kit gate on a known capacitor against C VDD\ :sup:`2` per rising edge)
+       * ``tests/characterise/input_cap.py`` (``a_cap_ff`` against the Liberty pin capacitance)
+       * spec row ``a_cap``, missed at the first loop's sizes (``fitswing:spec:a_cap``); the driver is resized on this bench in the next issue
+   * - 37
+     - **A one-stage receiver's window was most of the noise budget.**
+       The NAND2's VIH - VIL is 0.084 V to 0.221 V over tt, ss and ff at -40 C and 125 C, and equation 3 counts it as the receiver's sensitivity.
+       At the loop's sizes the SNR was 0.911 at ff on the pi3 line and the noise margins 27 mV.
+     - high
+     - ``fitswing_rxen_1`` is a NAND2 followed by two inverters (N 0.50 um and P 0.74 um, then N 0.74 um and P 1.12 um), sized by the receiver loop with the ``rx_offset`` row as a constraint.
+     - * spec rows ``snr``, ``low_noise_margin`` and ``high_noise_margin``
+       * ``tests/characterise/receiver_window.py`` (the window of the link run against the receiver bench)
+       * the receiver's levels per corner in ``doc/link.md``
+   * - 38
+     - **Two kinds of 'tool:' row were not what they said.**
+       signoff's arcs energy window is the larger of the cell's ``step_ns`` (2 ns when unset) and four delays plus five transitions, so the DDCD's 10 ns tail was cut by a setting that the configuration did not use.
+       The rows of the receiver's A said that signoff measures X's slew as shares of VDD, while it measures X both on the rails and on X's own swing and accepts either.
+     - medium
+     - ``step_ns = 10`` on ``fitswing_ddcd_4``, one bit, the window of the energy tables.
+       The rows of the receiver's A say only that, for an input with stated levels, arcs takes the slew thresholds as shares of those levels and has no setting for shares of VDD.
+     - * signoff's arcs energy items of ``fitswing_ddcd_4``, which pass at every corner with ``step_ns``
+       * ``fitswing:arcs:fitswing_rxen_1/*`` with ``tests/sta/lane.py`` and ``tests/characterise/receiver_a.py`` standing in
+   * - 39
+     - **The working range's long end contradicted its own rows.**
+       The long end was the longest line without a lost edge, where one far-end level sits at the trip point, the noise margins read below zero and ``delay_ns`` is past 5 ns.
+     - high
+     - The long end is the longest line where every functional row holds, and the line without a lost edge is a datasheet figure beside it.
+     - * ``benches/ranges.py`` and ``make ranges``, on the driver's next sizes (``plan:sizing:driver_loop``)
+   * - 40
+     - **The trip-point fault cannot fail a high-gain receiver's margins.**
+       With three stages the noise margins are 84 mV or more and VIH moves with the trip point, so a shift of 50 mV to 80 mV leaves the high noise margin above zero and the fault's row passes.
+     - high
+     - The fault changes the NAND2 stage, which alone sets the trip point, and names the ``rx_offset`` row, whose three-sigma band is 0.58 V to 0.62 V at tt.
+     - * fault ``rxen_trip_high`` on ``spec:rx_offset``
+   * - 41
+     - **CI on two cores runs past 60 minutes.**
+       Characterisation slowed 3.2 times from 8 cores to 2, and the sign-off run, mostly ngspice too, slows about as much, while the plan scaled it by 2.
+     - high
+     - The whole of ``.ci/run`` is timed under ``taskset -c 0,1`` and the README gives both columns.
+       The receiver's fault reruns the 30 samples of ``rx_offset`` instead of 27 link runs, and both faults build only the ``fitswing`` target.
+     - * the README's step-time table
+   * - 42
+     - **No measured driver meets both the input bound and the idle-bit rows.**
+       Long resets hold the margins with 250 fF on A, while resets of 0.13 um with the three-stage receiver give a low noise margin of -42 mV and 9.8 ns for the first bit after idle at tt, -40 C (schematic netlists).
+     - medium
+     - The knobs that leave A alone (a MOS capacitor on XN and XP, the lengths of M7 and M14, an internal input stage) are tried first on schematic netlists, in the next issue.
+     - * ``plan:sizing:driver_loop``
+       * spec row ``a_cap`` and the area goal of ``fitswing_ddcd_4``
+   * - 43
+     - **The receiver's offset was no row of the plan.**
+       Behind two inverters the NAND2 drives only 1.24 um of gate, so a loop bounded by the trip point and the delay alone would shrink it and its offset would grow about 2.2 times.
+     - medium
+     - The ``rx_offset`` row is a constraint of the receiver's loop, and receivers are sized before drivers.
+     - * spec row ``rx_offset``
+       * ``tests/unit/test_loop_rows.cpp``, the offset bounds
+   * - 44
+     - **The ddcd_8 area bound rejected its own target.**
+       13 double sites are 6.24 um by 7.56 um, 47.1744 um2, just over a bound written as 47.17 um2.
+     - low
+     - The goal of ``fitswing_ddcd_8`` is written as 13 sites when that cell is built, and the goals of this issue are whole sites rounded up (36.29 um2 for 10 double sites, 14.52 um2 for 8 sites).
+     - * ``[[goal]]`` entries in ``signoff/fitswing.limits.toml``
+       * ``plan:cell:fitswing_ddcd_8``
+   * - 45
+     - **A three-stage receiver with A tied to Y rings.**
+       The trip-point copies of the link and receiver benches tied A to Y. With three inverting stages that loop is a ring oscillator, so the link's transient would have run an oscillator beside the measured copies, and its first point is only the DC solution.
+     - medium
+     - The trip point is the input at which the enabled copy's transfer curve falls through VDD / 2, in both benches, and the crowbar current is read on the same curve.
+       The link's DC sweep steps 0.5 mV and the receiver bench's 0.25 mV.
+     - * ``tests/post/test_link.py`` and ``tests/post/test_rx.py``, the trip point halfway down a known curve and a curve that stops short of VDD / 2
+       * ``tests/characterise/receiver_window.py``
+
