@@ -236,7 +236,7 @@ vp_far_c p_far_c 0 {far_c}
 .control
 set filetype=binary
 let supply = @vdd[dc]
-dc vsweep 0 $&supply 0.5m
+dc vsweep 0 $&supply 0.25m
 write link_dc.raw v(sweep) v(ysweep) i(vvtn_d) i(vvtp_d) v(vdd)
 rusage time
 

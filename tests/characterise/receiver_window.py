@@ -10,13 +10,14 @@ DRIVER = "fitswing_ddcd_4"
 RECEIVER = "fitswing_rxen_1"
 RX = os.path.join(second.ROOT, "benches", "rx.sp")
 RX_POST = "python3 benches/post/rx.py"
-# Each unity-gain point lies within about one step of its sweep (0.5 mV in the link bench, 0.25 mV in
-# the receiver bench), so VIL and VIH may differ by about the sum of the steps and the window by twice
-# that. A swapped pair misses by the whole window. A window narrower than twice its limit would let a
-# factor of 2 pass, so it is refused.
-POINT_LIMIT = 0.001  # V
+# Both benches sweep A in 0.25 mV steps, so both read the curve at the same inputs and the unity-gain
+# points of the two runs differ by the supply that the swept copy shares in the link bench and by
+# ngspice's convergence. The three-stage receiver's window is a few mV wide, so the limits are tenths of a
+# mV. A swapped pair misses by the whole window. A window narrower than twice its limit would let a factor
+# of 2 pass, so it is refused.
+POINT_LIMIT = 0.0002  # V
 WINDOW_LIMIT = 2 * POINT_LIMIT
-SWEEPS = {"link": ("link_dc.raw", 0.0005), "rx": ("rx_dc.raw", 0.00025)}  # raw file, largest step (V)
+SWEEPS = {"link": ("link_dc.raw", 0.00025), "rx": ("rx_dc.raw", 0.00025)}  # raw file, largest step (V)
 NAMES = ("VIH - VIL", "VIL", "VIH")
 
 

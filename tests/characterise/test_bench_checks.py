@@ -204,7 +204,7 @@ class InputCapacitance(unittest.TestCase):
 # RECEIVER WINDOW
 
 class ReceiverWindow(unittest.TestCase):
-    RX = {"VIL": 0.5971, "VIH": 0.6023, "VIH - VIL": 0.0052}
+    RX = {"VIL": 0.595634, "VIH": 0.597865, "VIH - VIL": 0.002231}
 
     def points(self, vil, vih):
         return {"VIL": vil, "VIH": vih, "VIH - VIL": vih - vil}
@@ -215,25 +215,24 @@ class ReceiverWindow(unittest.TestCase):
     def test_same(self):
         self.assertEqual(self.verdicts(dict(self.RX)), {"VIH - VIL": True, "VIL": True, "VIH": True})
 
-    def test_sweep_steps_pass(self):
-        # a step of the link's sweep on one point and the receiver bench's on the other
-        link = self.points(self.RX["VIL"] + 0.0005, self.RX["VIH"] - 0.00025)
+    def test_within_the_limits(self):
+        link = self.points(self.RX["VIL"] + 0.00019, self.RX["VIH"] - 0.00019)
         self.assertEqual(self.verdicts(link), {"VIH - VIL": True, "VIL": True, "VIH": True})
-        link = self.points(self.RX["VIL"] - 0.00095, self.RX["VIH"] + 0.00095)
+        link = self.points(self.RX["VIL"] - 0.00019, self.RX["VIH"] + 0.00019)
         self.assertEqual(self.verdicts(link), {"VIH - VIL": True, "VIL": True, "VIH": True})
 
     def test_points_just_past(self):
-        link = self.points(self.RX["VIL"] + 0.00105, self.RX["VIH"] + 0.00105)
+        link = self.points(self.RX["VIL"] + 0.00021, self.RX["VIH"] + 0.00021)
         self.assertEqual(self.verdicts(link), {"VIH - VIL": True, "VIL": False, "VIH": False})
-        link = self.points(self.RX["VIL"] - 0.00105, self.RX["VIH"] - 0.00105)
+        link = self.points(self.RX["VIL"] - 0.00021, self.RX["VIH"] - 0.00021)
         self.assertEqual(self.verdicts(link), {"VIH - VIL": True, "VIL": False, "VIH": False})
 
     def test_window_just_past(self):
-        link = self.points(self.RX["VIL"] - 0.00100, self.RX["VIH"] + 0.00102)
+        link = self.points(self.RX["VIL"] - 0.0002, self.RX["VIH"] + 0.00021)
         self.assertFalse(self.verdicts(link)["VIH - VIL"])
-        link = self.points(self.RX["VIL"] + 0.00100, self.RX["VIH"] - 0.00102)
+        link = self.points(self.RX["VIL"] + 0.0002, self.RX["VIH"] - 0.00021)
         self.assertFalse(self.verdicts(link)["VIH - VIL"])
-        link = self.points(self.RX["VIL"] - 0.00098, self.RX["VIH"] + 0.00098)
+        link = self.points(self.RX["VIL"] - 0.00019, self.RX["VIH"] + 0.0002)
         self.assertTrue(self.verdicts(link)["VIH - VIL"])
 
     def test_swapped(self):
@@ -248,13 +247,13 @@ class ReceiverWindow(unittest.TestCase):
                 self.assertFalse(self.verdicts(self.points(middle - half, middle + half))["VIH - VIL"])
 
     def test_narrow_window_refused(self):
-        receiver = self.points(0.6, 0.6039)
+        receiver = self.points(0.6, 0.60079)
         with self.assertRaisesRegex(CheckError, "too narrow"):
             receiver_window.comparisons(dict(receiver), receiver)
         receiver = self.points(self.RX["VIH"], self.RX["VIL"])
         with self.assertRaisesRegex(CheckError, "too narrow"):
             receiver_window.comparisons(dict(self.RX), receiver)
-        receiver = self.points(0.6, 0.6041)
+        receiver = self.points(0.6, 0.60081)
         self.assertEqual(len(receiver_window.comparisons(dict(receiver), receiver)), 3)
 
     def test_readings(self):

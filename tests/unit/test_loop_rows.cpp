@@ -26,7 +26,7 @@ TEST_CASE("the limits file gives every link row at its corners, temperatures and
     CHECK(rows.conditions.size() == 36);
     CHECK(rows.bounds.size() == 9);
     CHECK(rows.conditions[rows.objective_condition].label() == "tt_25C_pi3");
-    CHECK(rows.skipped == std::vector<std::string>{"rx_idle_current", "rx_offset"});
+    CHECK(rows.skipped == std::vector<std::string>{"rx_idle_current", "rx_offset", "a_cap"});
     REQUIRE(rows.trip_min);
     REQUIRE(rows.trip_max);
     CHECK(*rows.trip_min == 0.58);
