@@ -12,6 +12,10 @@ fitswing_ddcd_4 behind sg13g2_buf_2, driving a line into fitswing_rxen_1
 * rx_offset_v is the three-sigma trip-point offset of the receiver, which spec row rx_offset bounds.
 .param rx_offset_v=0.02
 .param bit=10n edge=100p
+* sweep_step is the step of the DC sweep of the receiver and the threshold devices. The sweep solves the
+* whole deck at every point, so the rows take 2 mV, which places VIL and VIH within about 1 mV; a second
+* measurement of the receiver's window sets a finer step.
+.param sweep_step=2m
 .param prefix_bits=5 pattern_bits=18
 .param ripple_hz=27e6
 
@@ -160,13 +164,12 @@ vvt_gate vtgate 0 {vdd/2}
 * behind a real gate. Ports X A VDD VSS.
 xsrc1 a in vsrc1 vss sg13g2_buf_2
 xsrc2 a2 in vdd vss sg13g2_buf_2
-xsrc3 a3 in vdd vss sg13g2_buf_2
 xsrc4 a4 in4 vdd vss sg13g2_buf_2
 xsrc5 a5 in5 vdd vss sg13g2_buf_2
 
 * LINKS
-* 1: data pattern, 2: the same with 5 % ripple on the driver's supply, 3: the same beside two
-* full-swing neighbours, 4 and 5: the first bit after idle from each level.
+* 1: data pattern, 2: the same with 5 % ripple on the driver's supply, 4 and 5: the first bit after idle
+* from each level. Copy 3, the data pattern beside two full-swing neighbours, follows the lines.
 xdrv1 a x1 vdrv1 vss fitswing_ddcd_4
 xrx1 far1 en y1 vrx1 vss fitswing_rxen_1
 cy1 y1 0 5f
@@ -174,10 +177,6 @@ cy1 y1 0 5f
 xdrv2 a2 x2 vdrv2 vss fitswing_ddcd_4
 xrx2 far2 en y2 vdd vss fitswing_rxen_1
 cy2 y2 0 5f
-
-xdrv3 a3 x3 vdd vss fitswing_ddcd_4
-xrx3 far3 en y3 vdd vss fitswing_rxen_1
-cy3 y3 0 5f
 
 xdrv4 a4 x4 vdrv4 vss fitswing_ddcd_4
 xrx4 far4 en y4 vdd vss fitswing_rxen_1
@@ -191,21 +190,34 @@ cy5 y5 0 5f
 .if (line_um < 0)
 xline1 x1 far1 pi3
 xline2 x2 far2 pi3
-xline3 x3 far3 agg aggfar pi3_coupled
 xline4 x4 far4 pi3
 xline5 x5 far5 pi3
 .elseif (line_um == 0)
 xline1 x1 far1 no_line
 xline2 x2 far2 no_line
-xline3 x3 far3 agg aggfar no_line_coupled
 xline4 x4 far4 no_line
 xline5 x5 far5 no_line
 .else
 xline1 x1 far1 metal4
 xline2 x2 far2 metal4
-xline3 x3 far3 agg aggfar metal4_coupled
 xline4 x4 far4 metal4
 xline5 x5 far5 metal4
+.endif
+
+* Copy 3 differs from copy 1 by its coupling alone, so it is left out where there is none, as under the
+* low-swing routing rule, and the crosstalk terms are then zero.
+.if (couple_af_um > 0)
+xsrc3 a3 in vdd vss sg13g2_buf_2
+xdrv3 a3 x3 vdd vss fitswing_ddcd_4
+xrx3 far3 en y3 vdd vss fitswing_rxen_1
+cy3 y3 0 5f
+.if (line_um < 0)
+xline3 x3 far3 agg aggfar pi3_coupled
+.elseif (line_um == 0)
+xline3 x3 far3 agg aggfar no_line_coupled
+.else
+xline3 x3 far3 agg aggfar metal4_coupled
+.endif
 .endif
 
 * RECEIVER COPY
@@ -232,11 +244,13 @@ vp_prefix p_prefix 0 {prefix_bits}
 vp_pattern p_pattern 0 {pattern_bits}
 vp_wire_c p_wire_c 0 {wire_c}
 vp_far_c p_far_c 0 {far_c}
+vp_sweep_step p_sweep_step 0 {sweep_step}
 
 .control
 set filetype=binary
 let supply = @vdd[dc]
-dc vsweep 0 $&supply 0.25m
+let step = @vp_sweep_step[dc]
+dc vsweep 0 $&supply $&step
 write link_dc.raw v(sweep) v(ysweep) i(vvtn_d) i(vvtp_d) v(vdd)
 rusage time
 
@@ -252,7 +266,12 @@ else
     write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(xline1.n3) v(xline1.n4) v(xline1.n5) v(xline1.n6) v(xline1.n7) v(xline1.n8) v(xline1.n9) v(xline1.n10) v(xline1.n11) v(far1)
   end
 end
-write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+let coupling = v(p_coupling)[0]
+if coupling > 0
+  write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+else
+  write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+end
 rusage time
 .endc
 

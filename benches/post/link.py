@@ -109,9 +109,9 @@ def link_figures(dc, tran, line):
     sweep = vector(dc, "v(sweep)", THRESHOLD_FILE)
     if abs(sweep[-1] - vdd) > 1e-6:
         raise MeasureError(f"{THRESHOLD_FILE}: the sweep ends at {sweep[-1]:g} V, not at {vdd:g} V")
-    output = vector(dc, "v(ysweep)", THRESHOLD_FILE)
-    vil, vih = transfer.unity_gain_points(sweep, output)
-    trip = transfer.switching_point(sweep, output, vdd)
+    curve = vector(dc, "v(ysweep)", THRESHOLD_FILE)
+    vil, vih = transfer.unity_gain_points(sweep, curve)
+    trip = transfer.switching_point(sweep, curve, vdd)
     vtn = transfer.threshold(sweep, vector(dc, "i(vvtn_d)", THRESHOLD_FILE), "i(vvtn_d)")
     vtp = transfer.threshold(sweep, vector(dc, "i(vvtp_d)", THRESHOLD_FILE), "i(vvtp_d)")
 
@@ -168,18 +168,21 @@ def link_figures(dc, tran, line):
     # NOISE TERMS
     supply_low, supply_high = settled_deviation(source, far, wave(tran, "v(far2)"), bit, prefix, last_bit, half)
     neighbour = wave(tran, "v(agg)")
-    victim = wave(tran, "v(far3)")
     neighbour_up = neighbour.crossings(half, True)
     neighbour_down = neighbour.crossings(half, False)
     if len(neighbour_up) != 1 or len(neighbour_down) != 1:
         raise MeasureError("v(agg): expected one rising and one falling edge")
-    # A victim that the neighbours push the other way gains no margin, so the terms start at zero.
-    crosstalk_low = max([0.0] + [victim.at(time) - far.at(time) for time in
-                                 sample_times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
-    crosstalk_high = max([0.0] + [far.at(time) - victim.at(time) for time in
-                                  sample_times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
     if source.at(neighbour_up[0]) > half or source.at(neighbour_down[0]) < half:
         raise MeasureError("the neighbours must rise during a 0 run and fall during a 1 run")
+    # Without coupling the bench leaves out the victim copy, which would repeat copy 1. A victim that the
+    # neighbours push the other way gains no margin, so the terms start at zero.
+    crosstalk_low = crosstalk_high = 0.0
+    if parameter(tran, "coupling") > 0:
+        victim = wave(tran, "v(far3)")
+        crosstalk_low = max([0.0] + [victim.at(time) - far.at(time) for time in
+                                     sample_times(far, neighbour_up[0], neighbour_up[0] + 2 * bit)])
+        crosstalk_high = max([0.0] + [far.at(time) - victim.at(time) for time in
+                                      sample_times(far, neighbour_down[0], neighbour_down[0] + 2 * bit)])
     run_low = far.at(stop)
     run_high = far.at(bit_end(source_edges[-1][0], bit))
     tx_offset = abs((run_low + run_high) / 2 - (vtn + vdd - vtp) / 2)

@@ -4,7 +4,7 @@ Link bench with ideal sources in place of the driver, the line and the receiver
 .param vdd=1.2
 .param line_um=-1
 .param load_ff=50
-.param couple_af_um=0
+.param couple_af_um=49.5
 .param rx_offset_v=0.03
 .param bit=10n edge=100p
 .param prefix_bits=5 pattern_bits=18
@@ -172,7 +172,12 @@ else
     write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(xline1.n3) v(xline1.n4) v(xline1.n5) v(xline1.n6) v(xline1.n7) v(xline1.n8) v(xline1.n9) v(xline1.n10) v(xline1.n11) v(far1)
   end
 end
-write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+let coupling = v(p_coupling)[0]
+if coupling > 0
+  write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(far3) v(y3) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+else
+  write link_tran.raw v(in) v(in4) v(in5) v(a) v(a4) v(a5) v(agg) v(x1) v(far1) v(y1) v(far2) v(y2) v(x4) v(far4) v(y4) v(x5) v(far5) v(y5) v(vdd) i(vsrc1) i(vdrv1) i(vrx1) i(vdrv4) i(vdrv5) v(p_line) v(p_load) v(p_coupling) v(p_offset) v(p_bit) v(p_prefix) v(p_pattern) v(p_wire_c) v(p_far_c)
+end
 rusage time
 .endc
 

@@ -10,13 +10,14 @@ DRIVER = "fitswing_ddcd_4"
 RECEIVER = "fitswing_rxen_1"
 RX = os.path.join(second.ROOT, "benches", "rx.sp")
 RX_POST = "python3 benches/post/rx.py"
-# Both benches sweep A in 0.25 mV steps, so both read the curve at the same inputs and the unity-gain
-# points of the two runs differ by the supply that the swept copy shares in the link bench and by
-# ngspice's convergence. The three-stage receiver's window is a few mV wide, so the limits are tenths of a
-# mV. A swapped pair misses by the whole window. A window narrower than twice its limit would let a factor
-# of 2 pass, so it is refused.
+# The link bench is run with its sweep at the receiver bench's 0.25 mV in place of its own 2 mV, so both
+# read the curve at the same inputs, and the unity-gain points of the two runs differ only by the supply
+# that the swept copy shares in the link bench and by ngspice's convergence. The three-stage receiver's
+# window is a few mV wide, so the limits are tenths of a mV. A swapped pair misses by the whole window. A
+# window narrower than twice its limit would let a factor of 2 pass, so it is refused.
 POINT_LIMIT = 0.0002  # V
 WINDOW_LIMIT = 2 * POINT_LIMIT
+LINK_STEP = "0.25m"
 SWEEPS = {"link": ("link_dc.raw", 0.00025), "rx": ("rx_dc.raw", 0.00025)}  # raw file, largest step (V)
 NAMES = ("VIH - VIL", "VIL", "VIH")
 
@@ -53,7 +54,7 @@ def measure(options):
     receiver = second.netlist(options.netlists, RECEIVER)
     decks = {"link": source_energy.LINK, "rx": RX}
     runs = {"link": (options.tool, source_energy.LINK, source_energy.LINK_POST, [driver, receiver],
-                     {"line_um": source_energy.LINE_UM}, os.path.join(folder, "link")),
+                     {"line_um": source_energy.LINE_UM, "sweep_step": LINK_STEP}, os.path.join(folder, "link")),
             "rx": (options.tool, RX, RX_POST, [receiver], {}, os.path.join(folder, "rx"))}
     found = source_energy.benches(runs)
 

@@ -43,6 +43,8 @@ VECTORS_TRAN = ["time", "v(in)", "v(in4)", "v(in5)", "v(a)", "v(a4)", "v(a5)", "
                 "v(vdd)", "i(vsrc1)", "i(vdrv1)", "i(vrx1)", "i(vdrv4)", "i(vdrv5)", "v(p_line)", "v(p_load)",
                 "v(p_coupling)", "v(p_offset)", "v(p_bit)", "v(p_prefix)", "v(p_pattern)", "v(p_wire_c)",
                 "v(p_far_c)"]
+# Without coupling the bench writes no victim copy.
+VECTORS_UNCOUPLED = [name for name in VECTORS_TRAN if name not in ("v(far3)", "v(y3)")]
 
 
 def line_vectors(line_um):
@@ -108,7 +110,7 @@ class Link:
     # parameter probes
     line_um: float = -1
     load_ff: float = 50
-    couple_af_um: float = 0.0
+    couple_af_um: float = 49.5
     rx_offset: float = 0.03
     wire_c: float = 1.7e-12
     far_c: float = 0.0
@@ -362,7 +364,7 @@ def tran_and_line_tables(link):
         "v(p_wire_c)": [link.wire_c] * count,
         "v(p_far_c)": [link.far_c] * count,
     }
-    tran = {name: columns[name] for name in VECTORS_TRAN}
+    tran = {name: columns[name] for name in (VECTORS_TRAN if link.couple_af_um > 0 else VECTORS_UNCOUPLED)}
     line = {"time": columns["time"]}
     line.update(nodes)
     return tran, line

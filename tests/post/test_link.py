@@ -137,7 +137,7 @@ class SameShapeAsBench(unittest.TestCase):
         for words in commands:
             by_file.setdefault(words[0], []).append(words[1:])
         self.assertEqual(by_file["link_dc.raw"], [ideal_link.VECTORS_DC[1:]])
-        self.assertEqual(by_file["link_tran.raw"], [ideal_link.VECTORS_TRAN[1:]])
+        self.assertEqual(by_file["link_tran.raw"], [ideal_link.VECTORS_TRAN[1:], ideal_link.VECTORS_UNCOUPLED[1:]])
         self.assertEqual(by_file["link_line.raw"],
                          [ideal_link.line_vectors(-1), ideal_link.line_vectors(0), ideal_link.line_vectors(1000)])
 
@@ -366,6 +366,11 @@ class WorstOfSeveral(unittest.TestCase):
         self.assertAlmostEqual(found["crosstalk_low_v"], 0.04, delta=TOLERANCE)
         self.assertAlmostEqual(found["crosstalk_high_v"], 0.05, delta=TOLERANCE)
 
+    def test_no_coupling_no_victim(self):
+        found = figures(couple_af_um=0.0, crosstalk_bumps=crosstalk(low=0.2, high=0.2))
+        self.assertEqual(found["crosstalk_low_v"], 0.0)
+        self.assertEqual(found["crosstalk_high_v"], 0.0)
+
     def test_crosstalk_away_from_the_threshold(self):
         found = figures(crosstalk_bumps=[(191e-9, -0.04), (291e-9, 0.05)])
         self.assertAlmostEqual(found["crosstalk_low_v"], 0.0, delta=TOLERANCE)
@@ -537,6 +542,12 @@ class MissingInput(unittest.TestCase):
         del tran["v(far2)"]
         ideal_link.write_folder(self.folder, tran=tran)
         self.check_refused(r"no vector v\(far2\)")
+
+    def test_coupled_run_without_its_victim(self):
+        _, tran, _ = ideal_link.tables(Link())
+        del tran["v(far3)"]
+        ideal_link.write_folder(self.folder, tran=tran)
+        self.check_refused(r"no vector v\(far3\)")
 
     def test_missing_source_gate_current(self):
         _, tran, _ = ideal_link.tables(Link())
