@@ -362,7 +362,7 @@ The fourth table holds the findings of the characterisation's issue, from its ru
      - * ``tests/flow/dont_use.sh``
        * ``tests:dont_use_synthesis_probe``
 
-The fifth table holds the third review of the plan, made after the sizing loop and the Liberty landed, and a case that its changes showed when they were built (row 45).
+The fifth table holds the third review of the plan, made after the sizing loop and the Liberty landed, and the cases that its changes showed when they were built (rows 45 to 47).
 
 .. list-table:: Third review: the driver's input load and the receiver's gain
    :header-rows: 1
@@ -449,4 +449,20 @@ The fifth table holds the third review of the plan, made after the sizing loop a
        The link's DC sweep steps 0.5 mV and the receiver bench's 0.25 mV.
      - * ``tests/post/test_link.py`` and ``tests/post/test_rx.py``, the trip point halfway down a known curve and a curve that stops short of VDD / 2
        * ``tests/characterise/receiver_window.py``
+   * - 46
+     - **The loop's score hides a small offset miss behind the centring bound.**
+       The score divides each excess by its bound's magnitude, so 0.9 mV under the 0.58 V floor of ``rx_offset`` weighs about 58 times less than 0.9 mV past the loop's 10 mV centring bound.
+       The receiver's loop on the three-stage cell ended with the trip point 10.9 mV off centre and the offset band at 0.5791 V to 0.6197 V, and never took the longer NAND2 channel that narrows the band.
+     - medium
+     - The loop's normalisation belongs to the sizing loop's next run, with the driver. Until then both misses stand with their values.
+     - * ``fitswing:spec:rx_offset`` and ``plan:sizing:driver_loop``
+       * ``doc/sizing.md``, the three-stage receiver
+   * - 47
+     - **On the kit-gate bench with the three-stage receiver, the no-line end of the working range misses at the cold corners.**
+       With no line the overdrive takes the far end nearly to ground at ss, -40 C, the line climbs back to 0.34 V within the bit, and the supply-ripple copy's 0 levels sit up to 154 mV higher, so the low noise margin reads -0.163 V and the SNR 0.970.
+       In the first loop's runs, with A driven from an ideal source and the one-stage receiver, the same rows held there.
+     - high
+     - The driver is resized on the kit-gate bench, with the waveforms of its inner nodes read first, and the ranges are scanned again on its sizes.
+     - * ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:snr``
+       * ``plan:sizing:driver_loop``
 

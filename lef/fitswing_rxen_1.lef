@@ -41,11 +41,11 @@ MACRO fitswing_rxen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 2.36 0.405 3.16 ;
-        RECT 1.215 2.36 1.425 3.16 ;
+        RECT 0.195 2.32 0.405 3.16 ;
+        RECT 1.215 2.32 1.425 3.16 ;
         RECT 2.235 2.46 2.445 3.16 ;
-        RECT 0.195 2.36 0.405 3.78 ;
-        RECT 1.215 2.36 1.425 3.78 ;
+        RECT 0.195 2.32 0.405 3.78 ;
+        RECT 1.215 2.32 1.425 3.78 ;
         RECT 2.235 2.46 2.445 3.78 ;
         RECT 0 3.56 3.36 4 ;
     END
@@ -66,12 +66,12 @@ MACRO fitswing_rxen_1
   OBS
     LAYER Metal1 ;
       RECT 1.215 0.61 1.425 1.26 ;
-      RECT 0.705 2.36 0.915 3.16 ;
+      RECT 0.705 2.32 0.915 3.16 ;
       RECT 1.725 0.44 1.935 0.87 ;
       RECT 1.725 2.46 1.935 3.16 ;
       RECT 1.755 1.44 2.055 1.74 ;
       RECT 2.33 1.44 2.63 1.74 ;
-      RECT 0.705 1.05 0.915 2.57 ;
+      RECT 0.705 1.05 0.915 2.53 ;
       RECT 1.215 0.61 1.425 1.26 ;
       RECT 0.705 1.05 2.055 1.26 ;
       RECT 1.755 1.05 2.055 1.44 ;

@@ -10,8 +10,8 @@ module fitswing_rxen_1 (Y, A, EN);
 	assign Y = ~(A & EN);
 
 	specify
-		(A => Y) = (0.539, 0.481);
-		(EN => Y) = (0.219, 0.323);
+		(A => Y) = (0.513, 0.500);
+		(EN => Y) = (0.216, 0.325);
 	endspecify
 
 endmodule

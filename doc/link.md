@@ -22,11 +22,11 @@ One transient holds five copies of the link, each with its own supplies, so that
 |---|---|---|
 | 1 | one 0 bit, a settling prefix 1 0 1 0, then twice the pattern 1 0 1x8 0x8, 10 ns bits, 100 ps edges | levels, delays, energy (the kit gate on a supply of its own), peak current |
 | 2 | as copy 1, with 5 % ripple at 27 MHz on the driver's VDD | supply noise term |
-| 3 | as copy 1, on a line coupled to two full-swing neighbours that rise in the middle of the first run of 0s and fall in the middle of the second run of 1s | crosstalk term |
+| 3 | as copy 1, on a line coupled to two full-swing neighbours that rise in the middle of the first run of 0s and fall in the middle of the second run of 1s | crosstalk term; present only where couple_af_um is above 0 |
 | 4 | starts at its DC operating point with A high, sends one 0 bit | first bit after idle, falling |
 | 5 | starts at its DC operating point with A low, sends one 1 bit | first bit after idle, rising |
 
-A DC sweep before the transient gives the receiver's transfer curve and the 100 nA thresholds of a W = 1 um, L = 0.13 um device of each type at |Vds| = 50 mV. The trip point is the input at which the transfer curve falls through VDD / 2. A receiver copy with A tied to Y, which gave it before, would ring in the transient now that the receiver has three inverting stages.
+A DC sweep before the transient, in steps of `sweep_step` (2 mV), gives the receiver's transfer curve and the 100 nA thresholds of a W = 1 um, L = 0.13 um device of each type at |Vds| = 50 mV. The sweep solves the whole deck at every step, so the rows take 2 mV. At tt, 25 C that places VIL 0.6 mV lower and VIH 1.1 mV higher than a 0.25 mV sweep does, which widens the receiver's window in V_N by 1.8 mV. The trip point is the input at which the transfer curve falls through VDD / 2. A receiver copy with A tied to Y, which gave it before, would ring in the transient now that the receiver has three inverting stages.
 
 A bit's level is the far end at the end of that bit. Energy is taken over the second pattern, which starts and ends after eight 0s, and divided by its 18 bits.
 
@@ -83,7 +83,7 @@ A low-swing line is routed on minimum-width Metal4 with a VSS shield wire on eac
 | 4 um spacing | 24.8 | 49.6 |
 | VSS shield at 1 um | none | 107.4 |
 
-On the pi3 line at tt, 25 C, copy 3 moves by 131 mV with the 2 um coupling and by 71 mV with the 4 um coupling (`fitswing sim benches/link.sp --corner typ_1p20V_25C --netlist build/extracted/fitswing_ddcd_4.spice --netlist build/extracted/fitswing_rxen_1.spice --set couple_af_um=49.53 --post "python3 benches/post/link.py"`, and 24.76). A hand calculation for the undriven line gives 1.2 V x 0.220 pF / (1.7 pF + 0.220 pF) = 137 mV at 2 um, so the holding driver takes off only about 5 %. Either is more than the margins hold, so the rule is the shield. At 1 um the shielded line's capacitance of 107 aF/um stays under the 166 aF/um that the Metal4 line model assumes, while 0.5 um (203 aF/um) does not. Under the rule Magic extracts no coupling to a neighbour past a shield, so `couple_af_um` is 0 and the crosstalk term reads zero. The field that leaks through and over a shield is not in Magic's rules and is not counted (`plan:noise:shield_residual` in `signoff/pending`).
+On the pi3 line at tt, 25 C, copy 3 moves by 158 mV with the 2 um coupling and by 84 mV with the 4 um coupling on its low side, and by 144 mV and 77 mV on its high side (`fitswing sim benches/link.sp --corner typ_1p20V_25C --netlist build/extracted/fitswing_ddcd_4.spice --netlist build/extracted/fitswing_rxen_1.spice --set couple_af_um=49.53 --post "python3 benches/post/link.py"`, and 24.76, on 2026-12-20 with the kit gate in front of A and the three-stage receiver). A hand calculation for an undriven line gives 1.2 V x 0.220 pF / (1.7 pF + 0.220 pF) = 137 mV at 2 um. Either is more than the margins hold, so the rule is the shield. At 1 um the shielded line's capacitance of 107 aF/um stays under the 166 aF/um that the Metal4 line model assumes, while 0.5 um (203 aF/um) does not. Under the rule Magic extracts no coupling to a neighbour past a shield, so `couple_af_um` is 0, the bench leaves copy 3 out, and the crosstalk term reads zero. The field that leaks through and over a shield is not in Magic's rules and is not counted (`plan:noise:shield_residual` in `signoff/pending`).
 
 ## Thresholds
 

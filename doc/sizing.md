@@ -107,16 +107,27 @@ The loop's sum of normalised misses trades these rows against each other, so non
 
 No edge was lost on any line. Every row but the swing rows now holds from 0 to 5.75 mm, which is the stated working range, so the README keeps it. The swing rows hold at 5.75 mm only. The stated low-swing range of 5.25 mm to 5.75 mm stays as it is, with its short end listed as a miss, because the scan found no wider range.
 
-## Costs that no row bounds
+## The input load and the kit gate
 
-The largest cost is on the input. The link bench drives A from an ideal source, so neither the energy nor the delay of charging A is counted, and the long resets put their whole gate area on A. `fitswing sim benches/input_charge.sp --corner typ_1p20V_25C` on `fitswing extract` of each sizing gives:
+The first loop ran the link bench with A driven from an ideal source, so the input load of its driver was in no figure. The long resets put their whole gate area on A. The link bench now drives A through the kit's `sg13g2_buf_2`, counts that gate's supply in `energy_bit_pj` and prints it as `energy_source_bit_pj`, and times the rows from the gate's input, while `benches/input.sp` prints A's charge as `a_cap_ff` for spec row `a_cap` (at most 12 fF). At the first loop's driver sizes the whole sign-off run gives 221 fF to 277 fF on A (`signoff run signoff/fitswing.toml` on 2026-12-20, row `a_cap`), against 8.3 fF at the start sizes of the link-bench issue (`fitswing sim benches/input_charge.sp`, the bench before it became a signoff bench). At tt, 25 C on the pi3 line the kit gate takes 0.040 pJ of the link's 0.197 pJ a bit, and the first bit after idle takes 3.14 ns from the gate's input against 2.89 ns from A (`fitswing sim benches/link.sp` on the extracted cells of this tree, one-stage receiver).
 
-| sizes | charge drawn by A on a rising edge | as a capacitance at 1.2 V |
+The driver keeps the first loop's sizes in this tree, and the misses that the kit gate shows are listed in `signoff/pending` until the driver is resized on this bench (`plan:sizing:driver_loop`):
+
+- `a_cap`, 221 fF to 277 fF against 12 fF.
+- The low noise margin and the SNR with no line at the cold corners (-0.163 V and 0.970 at ss, -40 C). There the overdrive takes the far end nearly to ground, and the line climbs back to 0.34 V within the bit, while the supply-ripple copy's 0 levels sit up to 154 mV higher. In the first loop's runs, with the ideal source and the one-stage receiver, these rows held there. The waveforms of the driver's inner nodes have not been read yet.
+- Area: `fitswing_ddcd_4` is 23.52 um wide (177.81 um2), because M4 (L = 10 um) and M11 (L = 16 um) are drawn as single straight gates, against the goal of 10 double sites (36.29 um2).
+- Peak supply current: 1.76 mA at tt, 25 C on the pi3 line in the first loop's run (`peak_vdd_ma`).
+
+## The three-stage receiver
+
+`fitswing_rxen_1` is now a NAND2 followed by two inverters (N 0.50 um and P 0.74 um, then N 0.74 um and P 1.12 um). The loop sizes the NAND2 alone, on the same knobs as before, with the first loop's driver. `fitswing size fitswing_rxen_1 --write` ran 19 evaluations in 48 min on 2026-12-20 and converged. It widened the PMOS pair from 0.84 um to 0.88 um and kept the NMOS pair at 0.74 um and the length at 0.13 um.
+
+| bound | value at the chosen sizes | where |
 |---|---|---|
-| start sizes of the link-bench issue | 9.9 fC | 8.3 fF |
-| chosen sizes | 299 fC | 250 fF |
+| trip point within 10 mV of the middle of the far-end levels | 10.9 mV off | tt, 25 C, pi3 |
+| rx_offset, mean less three sigma of 30 samples | 0.5791 V (at least 0.58 V) | tt, 25 C |
+| rx_offset, mean plus three sigma | 0.6197 V (at most 0.62 V) | tt, 25 C |
 
-At 1.2 V that is 0.36 pJ from A's driver on every rising edge, more than the 0.150 pJ a bit that the objective counts, and a kit gate driving 250 fF is slow. The chosen sizes therefore meet the rows on a bench that hides their main cost, and the objective's improvement from 0.89 to 0.42 pJ ns does not hold for a real driver of A. The link bench must drive A through a kit gate before the loop runs again (`plan:sizing:input_load` in `signoff/pending`, row 28 of `doc/design_review.rst`).
+The loop reports both misses. Its score divides an excess by its bound's magnitude, so 0.9 mV below 0.58 V weighs about 58 times less than 0.9 mV past the 10 mV centring bound, and the longer NAND2 channel that would narrow the offset was never taken. The receiver's misses therefore stand in `signoff/pending` with the signoff run's values. The DC sweep of the link bench changed from 0.25 mV to 2 mV steps while this run was going, after its fourth batch, which moves the trip point by about 0.2 mV. The run's report is `build/size/fitswing_rxen_1/report.md`.
 
-- Area: `fitswing_ddcd_4` grew from 7.68 um to 23.52 um wide (58.06 um2 to 177.81 um2), because M4 (L = 10 um) and M11 (L = 16 um) are drawn as single straight gates.
-- Peak supply current: 1.76 mA at tt, 25 C on the pi3 line (`peak_vdd_ma` of the same tt run).
+The three stages narrow the receiver's VIH - VIL from 0.149 V to 2.2 mV at tt, 25 C (0.25 mV sweeps of `benches/rx.sp` on the loop's extraction), and on the pi3 line every SNR of the sign-off run is 2.3 or more, against 0.911 with one stage.
