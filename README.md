@@ -50,7 +50,7 @@ The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] 
 
 `lib/fitswing_ls_CORNER.lib` holds the late views of both cells at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, the corner where a DDCD is slowest. `lib/fitswing_ls_CORNER_early.lib` holds the early views for `read_liberty -min`. Delays are taken at 50 % of VDD and slews between 45 % and 55 % of VDD, stated as 20 % to 80 % equivalents. Every cell is `dont_use`, so a design instantiates them by name. `max_capacitance` on X is 1.0045 pF, the long end of the working range, and `max_transition` on the receiver's A is 40 ns.
 
-On the pi3 lane, OpenSTA with the late views is within 5.2 % of the link bench's first bit after idle at every corner. The early views do not bound the line's fastest edge (37 % to 62 % slow at tt and ff), because a bare-load table cannot hold the line's state after a single bit. A hold check across a low-swing lane therefore needs an early derate of at most 0.6 on the lane's cells and wire. `doc/characterisation.md` has the table and the checks that signoff's arcs check cannot make for these cells.
+On the pi3 lane, OpenSTA with the late views is within 6.2 % of the link bench's first bit after idle from A at every corner. The early views do not bound the line's fastest edge (28 % to 53 % slow at tt and ff), because a bare-load table cannot hold the line's state after a single bit. A hold check across a low-swing lane therefore needs an early derate of at most 0.6 on the lane's cells and wire. `doc/characterisation.md` has the table and the checks that signoff's arcs check cannot make for these cells.
 
 ## What the project needs
 

@@ -45,11 +45,11 @@ signoff's arcs decks (under `build/signoff/fitswing/models/fitswing_ddcd_4/`) ru
 
 ## Results
 
-In the clean-clone CI run of commit 9a1facc on 2026-12-20, `signoff run signoff/fitswing.toml` passes logic (17 items), liberty (58 items) and rebuilt at all four corners. Arcs passes 99 of 124 items. The other 25 stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
+In the clean-clone run of commit d8765ec on 2026-12-20, `signoff run signoff/fitswing.toml` passes logic (17 items), liberty (58 items) and rebuilt at all four corners, with the three-stage receiver. Arcs passes 93 of 106 items. The other 13 are delays and slews from the receiver's A, which stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
 
-- Every delay and slew from the receiver's A (23 items). For a pin with stated levels signoff takes the library's slew thresholds as shares of those levels, so its ramp for a given index is five times longer than the library's thresholds say. It measures X's slew as shares of VDD, and OpenSTA hands that slew to A unchanged, so only VDD shares keep the lane consistent. At typ, 6 ns and 20 fF our table gives 0.823 ns (rise) where signoff's ramp gives 1.471 ns. `tests/characterise/receiver_a.py` simulates the middle grid point at typ and at slow_1p08V_m40C with our ramp and agrees within 0.2 %.
-- The receiver's energy at fast_1p32V_m40C, where the draw took the arc from A and the longer ramp adds conduction from VDD to ground (3.53 fJ in the table, 7.95 fJ by signoff's ramp).
-- The DDCD's energy at slow_1p08V_125C. signoff integrates over about 1 ns, set by the table's delays, while the driver draws supply current for nanoseconds after X has switched (1.3 uW 15 ns after a fall at 1 fF). Over our 10 ns bit a rise and a fall take 89.8 fJ, over the first 1 ns 36.7 fJ, and signoff reads 26.8 fJ. `tests/characterise/energy.py` integrates its own runs and agrees within 0.1 % at typ and at slow_1p08V_125C, and within 1.5 % for the receiver's EN arc.
+- For an input with stated levels, signoff takes the library's slew thresholds as shares of those levels and has no setting for shares of VDD. Our tables take every slew as a share of VDD, because OpenSTA hands X's slew to A as it is and a lane needs one basis on X and A. signoff's ramp for a given index is therefore five times longer. At typ, 6 ns and 20 fF our table gives 0.539 ns (rise) where signoff's ramp gives 0.963 ns. `tests/characterise/receiver_a.py` simulates the middle grid point at typ and at slow_1p08V_m40C with our ramp and agrees within 0.4 %.
+
+The DDCD's energy items pass at every corner since its `[[cell]]` entry sets `step_ns = 10`, one bit, the window of our energy tables. Before, signoff's window of four delays and five transitions, about 1 ns, cut the supply current that a DDCD draws for nanoseconds after X has switched (26.8 fJ against 89.8 fJ at slow_1p08V_125C). The receiver's energy item at fast_1p32V_m40C, which signoff's longer ramp from A had failed, passes with the three-stage receiver.
 
 Second measurements on the libraries of commit 9a1facc, each a ctest of `make check`, from runs of 2026-12-20:
 
@@ -62,23 +62,33 @@ Second measurements on the libraries of commit 9a1facc, each a ctest of `make ch
 | `tests/characterise/receiver_a.py` | the receiver's A arcs at the middle grid point | as above |
 | `tests/flow/dont_use.sh` | a kit-cell design with a 1.1 mm loaded net, synthesised and repaired with our libraries loaded and no DONT_USE_CELLS | no fitswing cell; repair inserted 5 kit buffers |
 
+Three more second measurements came with the kit gate in front of A and the three-stage receiver, each a ctest of `make check`:
+
+| test | compares | result |
+|---|---|---|
+| `tests/characterise/source_energy.py` | `energy_source_bit_pj` with a 250 fF capacitor in place of the driver against C VDD^2 per rising edge of A plus the gate's own energy with no load, at tt | 0.042085 against 0.041916 pJ (+0.40 %); limit 5 % |
+| `tests/characterise/input_cap.py` | `a_cap_ff` of `benches/input.sp` at tt against the Liberty pin capacitance of A | 249.5 against 235.5 fF (+5.9 %, the larger edge against the mean of both); limit 15 % |
+| `tests/characterise/receiver_window.py` | VIL, VIH and the window of the link bench, run with a 0.25 mV sweep, against `benches/rx.sp` on the receiver alone, at tt | equal to 1 uV (window 2.23 mV); limits 0.2 mV and 0.4 mV |
+
+The first two are from runs of 2026-12-20 on the one-stage receiver, which neither figure depends on, and the third from a run on the three-stage receiver at its first sizes.
+
 The flow test's run without `dont_use` (on a copy) shows the attribute's effect in OpenROAD, whose list of usable buffers then holds `fitswing_ddcd_4`. Neither abc nor the resizer picked a fitswing cell in that run either, so for synthesis the test cannot show that the attribute is what keeps our cells out (`tests:dont_use_synthesis_probe`).
 
 ## The lane in OpenSTA
 
-`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. Its table from the clean-clone CI run of commit 9a1facc on 2026-12-20:
+`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. The lane starts at A, so it is compared with the bench's delays from A: `delay_idle_a_ns` for the late path and `delay_least_ns` for the early one. In the bench A is driven by the kit's `sg13g2_buf_2`, whose edge into the driver's 221 fF to 277 fF is much slower than the lane's input transition of 0.06 ns. Its table from the clean-clone CI run of commit d8765ec on 2026-12-20:
 
 | case | STA path (ns) | bench | bench (ns) | error |
 |---|---|---|---|---|
-| late, typ_1p20V_25C | 2.7668 | delay_idle_ns, tt, 25 C | 2.7838 | -0.6 % |
-| late, slow_1p08V_125C | 3.3824 | delay_idle_ns, ss, 125 C | 3.3999 | -0.5 % |
-| late, fast_1p32V_m40C | 2.3685 | delay_idle_ns, ff, -40 C | 2.4486 | -3.3 % |
-| late, slow_1p08V_m40C | 3.5408 | delay_idle_ns, ss, -40 C | 3.3674 | +5.2 %, listed miss |
-| early, typ_1p20V_25C | 2.6006 | delay_least_ns, tt, -40 / 25 / 125 C | 1.7223 / 1.7759 / 1.8928 | +51.0 / +46.4 / +37.4 %, listed misses |
-| early, slow_1p08V_125C and slow_1p08V_m40C | 3.1399 and 3.1402 | delay_least_ns, ss, -40 / 125 C | 2.7813 / 2.6122 | +12.9 / +20.2 %, listed misses |
-| early, fast_1p32V_m40C | 2.2838 | delay_least_ns, ff, -40 / 125 C | 1.4134 / 1.6954 | +61.6 / +34.7 %, listed misses |
+| late, typ_1p20V_25C | 2.8480 | delay_idle_a_ns, tt, 25 C | 2.9704 | -4.1 % |
+| late, slow_1p08V_125C | 3.5019 | delay_idle_a_ns, ss, 125 C | 3.7317 | -6.2 %, listed miss |
+| late, fast_1p32V_m40C | 2.4303 | delay_idle_a_ns, ff, -40 C | 2.5316 | -4.0 % |
+| late, slow_1p08V_m40C | 3.6586 | delay_idle_a_ns, ss, -40 C | 3.7057 | -1.3 % |
+| early, typ_1p20V_25C | 2.6563 | delay_least_ns, tt, -40 / 25 / 125 C | 1.9153 / 1.9607 / 2.0800 | +38.7 / +35.5 / +27.7 %, listed misses |
+| early, slow_1p08V_125C and slow_1p08V_m40C | 3.2309 and 3.2312 | delay_least_ns, ss, -40 / 125 C | 3.1032 / 2.8956 | +4.1 / +11.6 %, listed misses |
+| early, fast_1p32V_m40C | 2.3213 | delay_least_ns, ff, -40 / 125 C | 1.5176 / 1.8048 | +53.0 / +28.6 %, listed misses |
 
-The late views time the first bit after idle within 5.2 % at every corner. The early views do not bound the fastest edge of the line. After a single bit the line's far end has not left the trip point's neighbourhood, so the return edge needs little of the wire's delay, while STA charges the whole wire from a full transition at the driver. An NLDM table at a bare load has no way to hold that state. Until the block's constraints carry it, a hold check across a low-swing lane needs an early derate of at most 0.6 on the lane's cells and wire (the worst ratio above is 1.4134 / 2.2838 = 0.62, at ff, -40 C).
+The late views time the first bit after idle within 6.2 % at every corner, and every late path is now shorter than the bench's, where A's edge comes from the kit gate. The early views do not bound the fastest edge of the line. After a single bit the line's far end has not left the trip point's neighbourhood, so the return edge needs little of the wire's delay, while STA charges the whole wire from a full transition at the driver. An NLDM table at a bare load has no way to hold that state. Until the block's constraints carry it, a hold check across a low-swing lane needs an early derate of at most 0.6 on the lane's cells and wire (the worst ratio above is 1.5176 / 2.3213 = 0.65, at ff, -40 C, and it was 0.62 in the run of commit 9a1facc).
 
 ## Run time
 

@@ -72,6 +72,24 @@ Equation 3 is evaluated per side with measured terms.
 
 V_N is the larger of the two sides' sums. A noise margin subtracts every term but Rx_S, because VIL and VIH already hold it.
 
+## Receiver levels
+
+`fitswing_rxen_1` is a NAND2 followed by two inverters, so its window between VIL and VIH is a few millivolts and its trip point is the NAND2's. The receiver bench (`benches/rx.sp`) sweeps A in 0.25 mV steps with EN high and reads the trip point where Y falls through VDD / 2 and the crowbar current there. The values below come from its runs in `signoff run signoff/fitswing.toml` on a clean clone of commit d8765ec (2026-12-20), at the loop's sizes of the receiver.
+
+| process, VDD | temperature (C) | VIL (V) | trip point (V) | VIH (V) | VIH - VIL (mV) | crowbar current at the trip point (uA) |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V | -40 | 0.6016 | 0.6025 | 0.6034 | 1.7 | 22.5 |
+| tt, 1.20 V | 25 | 0.5983 | 0.5994 | 0.6006 | 2.3 | 31.5 |
+| tt, 1.20 V | 125 | 0.6001 | 0.6021 | 0.6040 | 3.9 | 50.8 |
+| ss, 1.08 V | -40 | 0.5359 | 0.5364 | 0.5369 | 1.0 | 1.8 |
+| ss, 1.08 V | 25 | 0.5359 | 0.5366 | 0.5372 | 1.3 | 5.3 |
+| ss, 1.08 V | 125 | 0.5372 | 0.5384 | 0.5395 | 2.4 | 14.3 |
+| ff, 1.32 V | -40 | 0.6631 | 0.6644 | 0.6658 | 2.7 | 76.9 |
+| ff, 1.32 V | 25 | 0.6600 | 0.6618 | 0.6636 | 3.6 | 94.7 |
+| ff, 1.32 V | 125 | 0.6664 | 0.6696 | 0.6731 | 6.7 | 119.0 |
+
+The one-stage NAND2's window was 0.084 V to 0.221 V over tt, ss and ff at -40 C and 125 C in the schematic sweeps of the plan's third review. The trip point follows VDD at about half of it, so the margins are still taken against the levels of the same corner and temperature. The crowbar current flows while A rests between the rails with EN high, and the link energy counts it. With EN low the receiver draws at most 0.022 uA (row `rx_idle_current`, ff, 125 C).
+
 ## Low-swing routing rule
 
 A low-swing line is routed on minimum-width Metal4 with a VSS shield wire on each side at 1 um spacing. Spacing alone cannot protect it. Magic's extraction with the kit's rules (`benches/coupling`) gives these couplings from a victim to two neighbours.

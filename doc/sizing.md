@@ -130,4 +130,4 @@ The driver keeps the first loop's sizes in this tree, and the misses that the ki
 
 The loop reports both misses. Its score divides an excess by its bound's magnitude, so 0.9 mV below 0.58 V weighs about 58 times less than 0.9 mV past the 10 mV centring bound, and the longer NAND2 channel that would narrow the offset was never taken. The receiver's misses therefore stand in `signoff/pending` with the signoff run's values. The DC sweep of the link bench changed from 0.25 mV to 2 mV steps while this run was going, after its fourth batch, which moves the trip point by about 0.2 mV. The run's report is `build/size/fitswing_rxen_1/report.md`.
 
-The three stages narrow the receiver's VIH - VIL from 0.149 V to 2.2 mV at tt, 25 C (0.25 mV sweeps of `benches/rx.sp` on the loop's extraction), and on the pi3 line every SNR of the sign-off run is 2.3 or more, against 0.911 with one stage.
+The three stages narrow the receiver's VIH - VIL from 0.149 V to 2.2 mV at tt, 25 C (0.25 mV sweeps of `benches/rx.sp` on the loop's extraction), and on the pi3 line every SNR of the sign-off run is 2.27 or more, against 0.911 with one stage (`signoff run signoff/fitswing.toml` on a clean clone of commit d8765ec).
