@@ -1,7 +1,7 @@
 fitswing_ddcd_4 input charge: what A draws from its source on each edge
 
-* The ideal source reads the charge straight off its own current. X carries 1 pF, about the line's
-* own capacitance, because part of A's charge flows through the gate-drain overlap of the devices on A.
+* The ideal source reads the charge straight off its own current. X carries 1 pF, so that the inner
+* nodes, whose overlap capacitance A also charges, move as they do on a long line.
 vss vss 0 0
 vdd vdd 0 {vdd}
 va a 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)

@@ -25,7 +25,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        Levels and the swing are written as fractions of VDD.
      - * ``benches/link.sp`` (trip point, VIL and VIH in the same run) and its cases in ``tests/post/test_link.py``, each just past its bound
        * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner (the noise margins hold at the loop's sizes, and the swing row is pending as ``fitswing:spec:swing``)
-       * fault ``rxen_trip_high`` (the trip point raised about 50 mV at tt must fail ``rx_offset``)
+       * fault ``rxen_trip_high`` (the trip point raised 50 mV at tt must fail ``rx_offset``), pending as ``fitswing:faults:rxen_trip_high`` while that row misses without it
        * ``plan:liberty:slow_1p08V_125C``
    * - 2
      - **The DDCD has no static level.**
@@ -412,14 +412,15 @@ The fifth table holds the third review of the plan, made after the sizing loop a
        With three stages the noise margins are 84 mV or more and VIH moves with the trip point, so a shift of 50 mV to 80 mV leaves the high noise margin above zero and the fault's row passes.
      - high
      - The fault changes the NAND2 stage, which alone sets the trip point, and names the ``rx_offset`` row, whose three-sigma band is 0.58 V to 0.62 V at tt.
-     - * fault ``rxen_trip_high`` on ``spec:rx_offset``
+     - * fault ``rxen_trip_high`` on ``spec:rx_offset``, which raises the trip point at tt from 0.599 V to 0.649 V; pending as ``fitswing:faults:rxen_trip_high`` while the row misses by 0.9 mV without it
    * - 41
      - **CI on two cores runs past 60 minutes.**
        Characterisation slowed 3.2 times from 8 cores to 2, and the sign-off run, mostly ngspice too, slows about as much, while the plan scaled it by 2.
      - high
      - The whole of ``.ci/run`` is timed under ``taskset -c 0,1`` and the README gives both columns.
        The receiver's fault reruns the 30 samples of ``rx_offset`` instead of 27 link runs, and both faults build only the ``fitswing`` target.
-     - * the README's step-time table
+     - * the README's step-time table: 55 min 8 s on two cores for commit fbc6b22
+       * ``plan:ci:step_times``
    * - 42
      - **No measured driver meets both the input bound and the idle-bit rows.**
        Long resets hold the margins with 250 fF on A, while resets of 0.13 um with the three-stage receiver give a low noise margin of -42 mV and 9.8 ns for the first bit after idle at tt, -40 C (schematic netlists).
@@ -459,7 +460,7 @@ The fifth table holds the third review of the plan, made after the sizing loop a
        * ``doc/sizing.md``, the three-stage receiver
    * - 47
      - **On the kit-gate bench with the three-stage receiver, the no-line end of the working range misses at the cold corners.**
-       With no line the overdrive takes the far end nearly to ground at ss, -40 C, the line climbs back to 0.34 V within the bit, and the supply-ripple copy's 0 levels sit up to 154 mV higher, so the low noise margin reads -0.163 V and the SNR 0.970.
+       With no line the overdrive takes the far end nearly to ground at ss, -40 C, the line climbs back to 0.35 V within the bit, and the supply-ripple copy's 0 levels sit up to 154 mV higher, so the low noise margin reads -0.162 V and the SNR 0.963.
        In the first loop's runs, with A driven from an ideal source and the one-stage receiver, the same rows held there.
      - high
      - The driver is resized on the kit-gate bench, with the waveforms of its inner nodes read first, and the ranges are scanned again on its sizes.

@@ -23,13 +23,13 @@ A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends o
 |---|---|---|---|
 | fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm, held at 5.75 mm only | `make ranges` with the loop's driver (`doc/sizing.md`), on a 0.25 mm grid from 4.5 mm to 6 mm |
 
-The ranges come from the first loop's runs, with A driven from an ideal source and the one-stage receiver. There every row but the swing rows held from 0 to 5.75 mm, and no edge was lost up to 10 mm. With the kit gate in front of A and the three-stage receiver the short end of the working range now misses: with no line the low noise margin reads -0.163 V and the SNR 0.970 at ss, -40 C. The swing after eight equal bits still exceeds 0.70 of VDD on 5.25 mm (0.741 at ss, 125 C). These misses are in `signoff/pending`, and the ranges are scanned again once the driver is resized on the new bench.
+The ranges come from the first loop's runs, with A driven from an ideal source and the one-stage receiver. There every row but the swing rows held from 0 to 5.75 mm, and no edge was lost up to 10 mm. With the kit gate in front of A and the three-stage receiver the short end of the working range now misses: with no line the low noise margin reads -0.162 V and the SNR 0.963 at ss, -40 C. The swing after eight equal bits still exceeds 0.70 of VDD on 5.25 mm (0.741 at ss, 125 C). These misses are in `signoff/pending`, and the ranges are scanned again once the driver is resized on the new bench.
 
-A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 131 mV at 2 um spacing and by 71 mV at 4 um, more than the noise margins hold (`doc/link.md`, "Low-swing routing rule").
+A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 158 mV at 2 um spacing and by 84 mV at 4 um, more than the noise margins hold (`doc/link.md`, "Low-swing routing rule").
 
 ## Specification rows
 
-The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row holds at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. The delays, the first bit after idle, the ceiling and floor, the high noise margin and every row on the pi3 line hold. The input charge, the low noise margin and the SNR with no line at the cold corners, the swing on 5.25 mm and the receiver's offset miss, and they stand in `signoff/pending` with their values. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 49 double sites against its goal of 10 stand in `signoff/pending` as well.
+The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. The delays, the first bit after idle, the ceiling and floor, the high noise margin and every row on the pi3 line hold. The input charge, the low noise margin and the SNR with no line at the cold corners, the swing on 5.25 mm and the receiver's offset miss, and they stand in `signoff/pending` with their values. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 49 double sites against its goal of 10 stand in `signoff/pending` as well.
 
 ## Building
 
@@ -65,14 +65,14 @@ On the pi3 lane, OpenSTA with the late views is within 6.2 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of the run of `.ci/run` on a clean clone of commit 9a1facc on 2026-12-20 (8 cores), which ended `SIGNOFF OPEN` with every open item on the pending list:
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `.ci/run` on clean clones of commit fbc6b22 on 2026-12-20, each of which ended `SIGNOFF OPEN` with every open item on the pending list. The 8-core run had the machine to itself. The 2-core run was `taskset -c 0,1 .ci/run`, and another clean-clone run used the other six cores during its first 16 minutes.
 
-| step | time |
-|---|---|
-| Debian packages (already present) | 6 s |
-| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks on 8 workers) | 294 s |
-| make check: ctest, 146 tests (the OpenSTA lane and its 7 link runs take 103 s, after the extraction match) | 118 s |
-| make check: signoff run, of which spec rows 140 s and faults 416 s (each fault rebuilds the tool and reruns its row), the other checks beside them | 562 s |
-| total | 980 s |
+| step | 8 cores | 2 cores |
+|---|---|---|
+| Debian packages (already present) | 6 s | 6 s |
+| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | 358 s | 934 s |
+| make check: ctest, 153 tests | 169 s | 375 s |
+| make check: signoff run, of which spec rows 213 s and faults 444 s on 8 cores, 860 s and 1124 s on 2 (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | 665 s | 1993 s |
+| total | 1198 s | 3308 s |
 
-A link run takes 20 to 50 s of one core. On two cores (`taskset -c 0,1`, 2026-12-20) the characterisation alone took 11 min 15 s, against 3 min 34 s on 8; the whole of CI has not been run on two cores yet (`plan:ci:step_times`).
+A link run takes about 25 s of one core at tt on the pi3 line (1.7 s of DC sweep and 21.6 s of transient in a `fitswing sim` run of 2026-12-20). Its DC sweep steps 2 mV, because the sweep solves the whole deck at each step, and the crosstalk copy runs only where a line is coupled to its neighbours, which under the routing rule it is not.

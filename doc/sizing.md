@@ -10,7 +10,7 @@
 | extraction | `src/sizing/extract.tcl` reads the candidate's GDS into Magic and extracts devices and wiring capacitance with no resistance, the style of the sign-off configuration's pex. The tool puts the ports in the schematic's order and adds `pre_layout=0` to every kit MOS. |
 | conditions | every corner, temperature and line that a link row of `signoff/fitswing.limits.toml` names: three corners, -40, 25 and 125 C, and the pi3 line, 0, 5250 and 5750 um (36 runs a point). |
 | constraints | every link row at its own conditions. The noise margins, the SNR and the swing rows are among them. |
-| objective | the driver: energy per bit from all supplies times the worse of `delay_ns` and `delay_idle_ns`, at tt, 25 C on the pi3 line. The receiver: the worse delay alone. |
+| objective | the driver: energy per bit from all supplies, the kit gate in front of A among them, times the worse of `delay_ns` and `delay_idle_ns`, both from that gate's input, at tt, 25 C on the pi3 line. The receiver: the worse delay alone. The rows of other benches, `a_cap` among them, are not constraints of the loop yet. |
 | receiver bounds | the trip point within 10 mV of the middle of the far-end levels at tt, 25 C on the pi3 line, and the rx_offset row on the mean less and plus three sample deviations of the trip point over 30 mismatch samples of the receiver bench (seeds 1 to 30, the kit's `mos_tt_mismatch`). |
 | step | compass search: each knob one step down, then up, knob by knob. The steps halve when no neighbour is better, and the loop ends after steps of one position find nothing better or when its count of evaluations is spent. |
 
@@ -46,6 +46,8 @@ The loop's steps move one knob at a time, and at the start sizes of the link-ben
 The driver's loop therefore started from M4 L = 10 um, M11 L = 24 um and M9 L = 1 um, with the other sizes as before, and searched the lengths of M2, M9, M7, M14, M4 and M11.
 
 ## Results
+
+This section gives the first loop, whose bench drove A from an ideal source into the one-stage receiver. The kit gate and the three-stage receiver follow in the last two sections.
 
 Both cells were sized on 2026-12-20 on 8 cores by the two commands of `make size`: `fitswing size fitswing_ddcd_4`, whose sizes went into `cells/sizes.toml`, and then `fitswing size fitswing_rxen_1 --write`. Their reports (`build/size/CELL/report.md`) give every value below. An earlier driver run on the lengths of M2, M9, M7 and M14 alone was stopped after 19 points, once the scan had shown the resets to matter, and two earlier receiver runs with weaker offset bounds are described in row 26 of `doc/design_review.rst`.
 
@@ -109,14 +111,14 @@ No edge was lost on any line. Every row but the swing rows now holds from 0 to 5
 
 ## The input load and the kit gate
 
-The first loop ran the link bench with A driven from an ideal source, so the input load of its driver was in no figure. The long resets put their whole gate area on A. The link bench now drives A through the kit's `sg13g2_buf_2`, counts that gate's supply in `energy_bit_pj` and prints it as `energy_source_bit_pj`, and times the rows from the gate's input, while `benches/input.sp` prints A's charge as `a_cap_ff` for spec row `a_cap` (at most 12 fF). At the first loop's driver sizes the whole sign-off run gives 221 fF to 277 fF on A (`signoff run signoff/fitswing.toml` on 2026-12-20, row `a_cap`), against 8.3 fF at the start sizes of the link-bench issue (`fitswing sim benches/input_charge.sp`, the bench before it became a signoff bench). At tt, 25 C on the pi3 line the kit gate takes 0.040 pJ of the link's 0.197 pJ a bit, and the first bit after idle takes 3.14 ns from the gate's input against 2.89 ns from A (`fitswing sim benches/link.sp` on the extracted cells of this tree, one-stage receiver).
+The first loop ran the link bench with A driven from an ideal source, so the input load of its driver was in no figure. The long resets put their whole gate area on A. The link bench now drives A through the kit's `sg13g2_buf_2`, counts that gate's supply in `energy_bit_pj` and prints it as `energy_source_bit_pj`, and times the rows from the gate's input, while `benches/input.sp` prints A's charge as `a_cap_ff` for spec row `a_cap` (at most 12 fF). At the first loop's driver sizes the whole sign-off run gives 221 fF to 277 fF on A (row `a_cap` of `signoff run signoff/fitswing.toml` in the clean-clone CI runs of commit fbc6b22 on 2026-12-20), against 8.3 fF at the start sizes of the link-bench issue (`fitswing sim benches/input_charge.sp`, the bench before it became a signoff bench). At tt, 25 C on the pi3 line the kit gate takes 0.040 pJ of the link's 0.199 pJ a bit (the driver 0.153 pJ), and the first bit after idle takes 3.22 ns from the gate's input against 2.97 ns from A (`fitswing sim benches/link.sp` on the extracted cells of commit d8765ec, 2026-12-20).
 
 The driver keeps the first loop's sizes in this tree, and the misses that the kit gate shows are listed in `signoff/pending` until the driver is resized on this bench (`plan:sizing:driver_loop`):
 
 - `a_cap`, 221 fF to 277 fF against 12 fF.
-- The low noise margin and the SNR with no line at the cold corners (-0.163 V and 0.970 at ss, -40 C). There the overdrive takes the far end nearly to ground, and the line climbs back to 0.34 V within the bit, while the supply-ripple copy's 0 levels sit up to 154 mV higher. In the first loop's runs, with the ideal source and the one-stage receiver, these rows held there. The waveforms of the driver's inner nodes have not been read yet.
+- The low noise margin and the SNR with no line at the cold corners (-0.162 V and 0.963 at ss, -40 C). There the overdrive takes the far end nearly to ground, and the line climbs back to 0.35 V within the bit, while the supply-ripple copy's 0 levels sit up to 154 mV higher. In the first loop's runs, with the ideal source and the one-stage receiver, these rows held there. The waveforms of the driver's inner nodes have not been read yet.
 - Area: `fitswing_ddcd_4` is 23.52 um wide (177.81 um2), because M4 (L = 10 um) and M11 (L = 16 um) are drawn as single straight gates, against the goal of 10 double sites (36.29 um2).
-- Peak supply current: 1.76 mA at tt, 25 C on the pi3 line in the first loop's run (`peak_vdd_ma`).
+- Peak supply current: 0.735 mA at tt, 25 C on the pi3 line in the same `fitswing sim` run (`peak_vdd_ma`), against 1.76 mA in the first loop's run, whose A was driven from an ideal source.
 
 ## The three-stage receiver
 
