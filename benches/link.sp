@@ -13,7 +13,7 @@ fitswing_ddcd_4 behind sg13g2_buf_2, driving a line into fitswing_rxen_1
 .param rx_offset_v=0.02
 .param bit=10n edge=100p
 * sweep_step is the step of the DC sweep of the receiver and the threshold devices. The sweep solves the
-* whole deck at every point, so the rows take 2 mV, which places VIL and VIH within about 1 mV; a second
+* whole deck at every point, so the rows take 2 mV, which places VIL and VIH within about 1 mV. The second
 * measurement of the receiver's window sets a finer step.
 .param sweep_step=2m
 .param prefix_bits=5 pattern_bits=18

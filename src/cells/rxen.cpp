@@ -41,12 +41,9 @@ CellView build_rxen(const std::string& name, const CellSizes& sizes, const Techn
         {"MN1", MosType::n, "Z2", "Z1", "VSS"},  {"MP1", MosType::p, "Z2", "Z1", "VDD"},
         {"MN2", MosType::n, "Y", "Z2", "VSS"},   {"MP2", MosType::p, "Y", "Z2", "VDD"},
     };
-    for (const auto& t : list) {
-        auto size = sizes.devices.find(t.name);
-        if (size == sizes.devices.end())
-            throw std::invalid_argument(fmt::format("{}: no size for device {}", name, t.name));
-        view.schematic.devices.push_back(make_device(t.name, t.type, t.drain, t.gate, t.source, size->second));
-    }
+    for (const auto& t : list)
+        view.schematic.devices.push_back(make_device(t.name, t.type, t.drain, t.gate, t.source,
+                                                     sizes.device(t.name)));
     auto device = [&](const std::string& device_name) -> const Device& {
         return view.schematic.device(device_name);
     };
