@@ -11,9 +11,9 @@ fitswing is a standard-cell library for IHP SG13G2 at 1.2 V built around the Dyn
 
 The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The other cells of the first release (DDCD drives 2 and 8, the receiver at drive 2 and the reference buffers) are listed in `signoff/pending` until they are built, and so is everything else of the plan that does not exist yet.
 
-`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. Its device sizes in `cells/sizes.toml` come from the first sizing loop, which drove A from an ideal source. Long channels on the resets M4 and M11 widen the swing at the cold corners, but they make the driver three times as wide as before and put 221 fF to 277 fF on A. The link bench now drives A through a kit gate and spec row `a_cap` bounds A at 12 fF, so these costs show as misses in `signoff/pending` until the driver is resized (`doc/sizing.md`).
+`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. Its device sizes in `cells/sizes.toml` come from the first sizing loop, which drove A from an ideal source. Long channels on the resets M4 and M11 widen the swing at the cold corners, but they make the driver three times as wide as before and put 221 fF to 277 fF on A (row `a_cap` in the clean-clone CI runs of commit fbc6b22). The link bench now drives A through a kit gate and spec row `a_cap` bounds A at 12 fF, so these costs show as misses in `signoff/pending` until the driver is resized (`doc/sizing.md`).
 
-`fitswing_rxen_1` is a NAND2 input stage followed by two inverters, the last at the kit inverter's unit (N 0.74 um, P 1.12 um). The gain of the two inverters narrows the window between VIL and VIH from 0.149 V to about 2 mV at tt, so the receiver's sensitivity no longer dominates the noise budget, while the NAND2 alone sets the trip point. The loop sized the NAND2. The layout style is described in `doc/layout.md`.
+`fitswing_rxen_1` is a NAND2 input stage followed by two inverters, the last at the kit inverter's unit (N 0.74 um, P 1.12 um). The gain of the two inverters narrows the window between VIL and VIH from 0.149 V to about 2 mV at tt (`benches/rx.sp` in the clean-clone run of commit d8765ec, `doc/link.md`), so the receiver's sensitivity no longer dominates the noise budget, while the NAND2 alone sets the trip point. The loop sized the NAND2. The layout style is described in `doc/layout.md`.
 
 ## Line ranges and routing
 
@@ -23,9 +23,9 @@ A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends o
 |---|---|---|---|
 | fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm, held at 5.75 mm only | `make ranges` with the loop's driver (`doc/sizing.md`), on a 0.25 mm grid from 4.5 mm to 6 mm |
 
-The ranges come from the first loop's runs, with A driven from an ideal source and the one-stage receiver. There every row but the swing rows held from 0 to 5.75 mm, and no edge was lost up to 10 mm. With the kit gate in front of A and the three-stage receiver the short end of the working range now misses: with no line the low noise margin reads -0.162 V and the SNR 0.963 at ss, -40 C. The swing after eight equal bits still exceeds 0.70 of VDD on 5.25 mm (0.741 at ss, 125 C). These misses are in `signoff/pending`, and the ranges are scanned again once the driver is resized on the new bench.
+The ranges come from the first loop's runs, with A driven from an ideal source and the one-stage receiver. There every row but the swing rows held from 0 to 5.75 mm, and no edge was lost up to 10 mm. With the kit gate in front of A and the three-stage receiver the short end of the working range now misses: with no line the low noise margin reads -0.162 V and the SNR 0.963 at ss, -40 C. The swing after eight equal bits still exceeds 0.70 of VDD on 5.25 mm (0.741 at ss, 125 C). Both figures come from the clean-clone CI runs of commit fbc6b22. These misses are in `signoff/pending`, and the ranges are scanned again once the driver is resized on the new bench.
 
-A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 158 mV at 2 um spacing and by 84 mV at 4 um, more than the noise margins hold (`doc/link.md`, "Low-swing routing rule").
+A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 158 mV at 2 um spacing and by 84 mV at 4 um, more than the noise margins hold (`fitswing sim` runs of 2026-12-20 in `doc/link.md`, "Low-swing routing rule").
 
 ## Specification rows
 
