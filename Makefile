@@ -35,19 +35,22 @@ library: characterise
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-# The sizing loop, outside CI: the driver, then the receiver on the driver's new sizes, then the views and the
-# line ranges at the chosen sizes. Its runs go to build/size.
+# The sizing loop, outside CI: the receiver, the driver on the receiver's sizes, and the receiver again on the
+# driver's levels, then the views and the line ranges at the chosen sizes. Its runs go to build/size.
 size: tool
+	$(TOOL) size fitswing_rxen_1 --write --jobs $(JOBS)
 	$(TOOL) size fitswing_ddcd_4 --write --jobs $(JOBS)
 	$(TOOL) size fitswing_rxen_1 --write --jobs $(JOBS)
 	$(MAKE) views
 	$(MAKE) library
 	$(MAKE) ranges
 
-RANGE_LINES := 0,1000,2000,3000,4000,4500,5000,5250,5500,5750,6000,7000,8000,10000
+RANGE_LINES := 0,1000,2000,3000,4000,4500,5000,5250,5500,5750,6000,6500,7000,8000,10000,12000,14000,16000
 
+# signoff sim exits 1 when a row misses, as it must on the lines past the working range, so make goes on and
+# benches/ranges.py judges the runs. It fails on a run that did not complete.
 ranges: cells
-	signoff sim signoff/fitswing.toml link --at line_um=-1,$(RANGE_LINES)
+	-signoff sim signoff/fitswing.toml link --at line_um=-1,$(RANGE_LINES)
 	python3 benches/ranges.py | tee $(BUILD)/ranges.md
 
 test: characterise

@@ -2,7 +2,9 @@
 
 Reads every run folder's post.log and takes the worst value of each link row over the corners and
 temperatures at each line. A line is in the working range when no edge is lost and every row but the
-swing rows holds, and in the low-swing range when the swing rows hold as well.
+swing rows holds, and in the low-swing range when the swing rows hold as well. The working range's long
+end is the longest line up to which every scanned line is working; the longest line without a lost edge
+is printed beside it.
 """
 
 import os
@@ -109,6 +111,19 @@ def line_table(runs, rows):
     return table
 
 
+def range_ends(table):
+    """Longest Metal4 line up to which every line is working, and up to which no edge is lost, or None."""
+    ends = {"working": None, "no_edge_lost": None}
+    for key in ends:
+        for entry in table:
+            if entry["line_um"] < 0:
+                continue
+            if not entry[key]:
+                break
+            ends[key] = entry["line_um"]
+    return ends
+
+
 def print_table(table):
     print("| line (um) | runs | edges lost | rows missed, worst value | working | low-swing |")
     print("|---|---|---|---|---|---|")
@@ -119,6 +134,11 @@ def print_table(table):
             for figure, (value, where) in entry["misses"].items()) or "none"
         print(f"| {label} | {entry['runs']} | {entry['lost']:g} | {missed} | "
               f"{'yes' if entry['working'] else 'no'} | {'yes' if entry['low_swing'] else 'no'} |")
+    ends = range_ends(table)
+    for key, words in (("working", "every functional row holds"), ("no_edge_lost", "no edge is lost")):
+        end = ends[key]
+        print(f"\nLongest line from 0 um on which {words}: {'none' if end is None else f'{end:g} um'}.", end="")
+    print()
 
 
 def main(arguments):

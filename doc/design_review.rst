@@ -451,11 +451,12 @@ The fifth table holds the third review of the plan, made after the sizing loop a
      - * ``tests/post/test_link.py`` and ``tests/post/test_rx.py``, the trip point halfway down a known curve and a curve that stops short of VDD / 2
        * ``tests/characterise/receiver_window.py``
    * - 46
-     - **The loop's score hides a small offset miss behind the centring bound.**
-       The score divides each excess by its bound's magnitude, so 0.9 mV under the 0.58 V floor of ``rx_offset`` weighs about 58 times less than 0.9 mV past the loop's 10 mV centring bound.
+     - **The receiver's loop could not see its own small misses behind the driver's.**
        The receiver's loop on the three-stage cell ended with the trip point 10.9 mV off centre and the offset band at 0.5791 V to 0.6197 V, and never took the longer NAND2 channel that narrows the band.
+       This row first blamed the score's scale of the offset bounds. That was wrong: ``src/sizing/loop.cpp`` scales the offset and the centring bounds alike by 0.1 V.
+       The run's log shows the cause. The first loop's driver missed the low noise margin at the cold corners behind the kit gate, which made up about 1.6 of the start's violation of 1.74, and the NAND2 channel of 0.15 um raised that sum to 1.97 through those rows.
      - medium
-     - The loop's normalisation belongs to the sizing loop's next run, with the driver. Until then both misses stand with their values.
+     - The driver is resized first, and the receiver's loop runs again on the driver's levels (``make size``: receiver, driver, receiver).
      - * ``fitswing:spec:rx_offset`` and ``plan:sizing:driver_loop``
        * ``doc/sizing.md``, the three-stage receiver
    * - 47
@@ -467,3 +468,61 @@ The fifth table holds the third review of the plan, made after the sizing loop a
      - * ``fitswing:spec:low_noise_margin`` and ``fitswing:spec:snr``
        * ``plan:sizing:driver_loop``
 
+
+The sixth table holds the findings of the issue that resized the driver on the kit-gate bench: the waveforms of its inner nodes, the schematic trials of the knobs, the loop's run, and a review that ran the extracted start point of the new driver at every condition of the loop and on extra cases.
+
+.. list-table:: Driver without input load
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - **Long resets lengthen the overdrive with charge, and load A.**
+       A falling A couples through the gate of M4 (L = 10 um) and throws XN 0.81 V below VSS at ss, -40 C, and M7 needs 2.9 ns to refill it before XN can rise. XN is at VSS before every edge, so the reset itself is not slow.
+       The same gates put 221 fF to 277 fF on A.
+     - high
+     - Resets at 0.13 um, and the overdrive from MOS capacitors M15 on XN (NMOS to VSS) and M16 on XP (PMOS to VDD), whose gates are not on A.
+     - * spec row ``a_cap`` and the loop's ``a_cap`` bound, with its unit case in ``tests/unit/test_loop_rows.cpp``
+       * ``doc/plots/overdrive.py`` and ``doc/sizing.md``, "The overdrive and the resets"
+   * - 49
+     - **Short resets alone lose the first bit after idle.**
+       On schematic netlists with both resets at 0.13 um and no capacitor, the low noise margin reads -0.144 V at ss, -40 C on the pi3 line, and up to two edges are lost in five runs at ss, -40 and 25 C.
+       On the extracted start point with M15 and M16 at their least size, tt, -40 C on the pi3 line gives -0.029 V and 8.44 ns for that bit.
+     - high
+     - M15 and M16 at the loop's lengths. The extracted start point gave 0.064 V and 2.96 ns at the same point.
+     - * spec rows ``low_noise_margin`` and ``idle_delay`` at every corner
+   * - 50
+     - **The slow M11 left M9 on after a falling A and lifted the no-line low level.**
+       With no line at ss, -40 C, XP sat 0.28 V to 0.69 V below VSS for nanoseconds, so M9 tied X to GP, which M10 holds at VDD, and X climbed from 0.003 V to 0.24 V within the bit (the cause of row 47).
+     - high
+     - M11 at 0.13 um.
+     - * spec rows ``low_noise_margin`` and ``snr`` with no line
+   * - 51
+     - **The capacitors cost four sites.**
+       Each is its own column at the height of its diffusion window. The cell is 11.04 um wide at the start lengths and at the chosen ones, against 9.12 um with both at 0.13 um.
+     - medium
+     - Kept, with the reason in ``doc/sizing.md``. The other knob that met the same rows, M7 and M14 at 2 um, costs three sites. Shared diffusion is the next issue.
+     - * ``fitswing:goals:fitswing_ddcd_4.area_um2`` and ``plan:layout:shared_diffusion``
+   * - 52
+     - **A MOS capacitor in inversion holds 20 % to 30 % less than its oxide.**
+       At tt, from 0.6 V to 1.2 V on the gate, 0.74 um by 2.7 um of NMOS draws 25.1 fF against 31.3 fF from Cox of the kit's card, and 1.12 um by 1.8 um of PMOS 24.4 fF against 35.1 fF.
+       The card's quantum shift of the inversion charge and its poly depletion account for most of it.
+     - low
+     - The loop sizes the capacitors on simulation, so the hand figure only bounds a factor of 2. The miss stays listed.
+     - * ``tests/characterise/mos_cap.py``, listed as ``tests:second_measurement:mos_cap:*``
+   * - 53
+     - **The loop pays any amount of its objective for a smaller miss.**
+       The swing at ff, 125 C on 5.25 mm was 0.7071 at the start and 0.7011 at the chosen sizes, and on the way the energy-delay product at tt, 25 C on the pi3 line rose from 0.412 to 0.553 pJ ns. The count of 60 was spent.
+     - medium
+     - The ranking stays, because a miss is a miss whatever it saves. The swing row stands in ``signoff/pending`` with its value, and the objective's cost is given beside it in ``doc/sizing.md``.
+     - * ``fitswing:spec:swing``
+   * - 54
+     - **Short resets raise the peak supply current, which no row bounds.**
+       At ff, 125 C on 5.25 mm the review runs read 1.006 mA with the new driver against 0.861 mA with the long resets, and 0.991 mA with the capacitors at their least size, so the rise comes from the resets.
+     - low
+     - Listed among the costs in ``doc/sizing.md``; ``peak_vdd_ma`` is printed by every link run.
+     - * ``doc/sizing.md``, "The second driver loop"

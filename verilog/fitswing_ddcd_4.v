@@ -10,7 +10,7 @@ module fitswing_ddcd_4 (X, A);
 	assign X = A;
 
 	specify
-		(A => X) = (0.285, 0.295);
+		(A => X) = (0.309, 0.309);
 	endspecify
 
 endmodule

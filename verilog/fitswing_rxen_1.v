@@ -10,8 +10,8 @@ module fitswing_rxen_1 (Y, A, EN);
 	assign Y = ~(A & EN);
 
 	specify
-		(A => Y) = (0.513, 0.500);
-		(EN => Y) = (0.216, 0.325);
+		(A => Y) = (0.507, 0.509);
+		(EN => Y) = (0.216, 0.328);
 	endspecify
 
 endmodule

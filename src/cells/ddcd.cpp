@@ -35,7 +35,8 @@ Strip half(const Device& d, const std::string& drain, const std::string& source)
 
 // The DDCD of "Low Swing Signaling Using a Dynamic Diode-Connected Driver", section 3.1, drawn in two rows.
 // The lower row holds the NMOS driver's helpers, the upper row the PMOS driver's, and each row holds half
-// of M1 and half of M8.
+// of M1 and half of M8. M15 and M16 are MOS capacitors on XN and XP to the quiet rail, which lengthen the
+// overdrive without loading A.
 CellView build_ddcd(const std::string& name, const CellSizes& sizes, const Technology& tech) {
     const RowTemplate& row = tech.row;
 
@@ -65,6 +66,7 @@ CellView build_ddcd(const std::string& name, const CellSizes& sizes, const Techn
         {"M9", MosType::p, "GP", "XP", "X"},   {"M10", MosType::p, "GP", "A", "VDD"},
         {"M11", MosType::p, "XP", "A", "VDD"}, {"M12", MosType::n, "NP", "A", "VSS"},
         {"M13", MosType::n, "GP", "XP", "NP"}, {"M14", MosType::n, "XP", "X", "VSS"},
+        {"M15", MosType::n, "VSS", "XN", "VSS"}, {"M16", MosType::p, "VDD", "XP", "VDD"},
     };
     for (const auto& t : list)
         view.schematic.devices.push_back(make_device(t.name, t.type, t.drain, t.gate, t.source,
@@ -114,11 +116,13 @@ CellView build_ddcd(const std::string& name, const CellSizes& sizes, const Techn
         column("M2", single(device("M2"), "X", "GN"), "M6", single(device("M6"), "GN", "PN")),
         column("M3", single(device("M3"), "GN", "VSS"), "M5", single(device("M5"), "PN", "VDD")),
         column("M4", single(device("M4"), "VSS", "XN"), "M7", single(device("M7"), "VDD", "XN")),
+        only_n("M15", single(device("M15"), "VSS", "VSS")),
         only_p("M8", half(m8, "X", "VDD")),
     };
     std::vector<Column> upper = {
         only_n("M1", half(m1, "X", "VSS")),
         column("M14", single(device("M14"), "XP", "VSS"), "M11", single(device("M11"), "XP", "VDD")),
+        only_p("M16", single(device("M16"), "VDD", "VDD")),
         column("M12", single(device("M12"), "VSS", "NP"), "M10", single(device("M10"), "VDD", "GP")),
         column("M13", single(device("M13"), "NP", "GP"), "M9", single(device("M9"), "GP", "X")),
         only_p("M8", half(m8, "X", "VDD")),

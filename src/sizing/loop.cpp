@@ -143,6 +143,8 @@ std::string spliced_sizes(const std::string& text, const std::string& cell, cons
 }  // namespace
 
 std::string Condition::label() const {
+    if (bench != "link")
+        return fmt::format("{}_{}_{:g}C", bench, corner.process, corner.temperature);
     std::string line = line_um < 0 ? "pi3" : fmt::format("{:g}um", line_um);
     return fmt::format("{}_{:g}C_{}", corner.process, corner.temperature, line);
 }
@@ -167,7 +169,7 @@ LinkRows read_link_rows(const std::string& path) {
     }
 
     // ROWS
-    using Key = std::tuple<std::size_t, double, double>;
+    using Key = std::tuple<std::string, std::size_t, double, double>;  // bench, corner, temperature, line
     std::map<Key, std::size_t> keys;
     std::vector<std::pair<std::string, std::vector<Key>>> row_keys;
     LinkRows rows;
@@ -180,7 +182,8 @@ LinkRows read_link_rows(const std::string& path) {
         auto figure_name = table ? (*table)["figure"].value<std::string>() : std::nullopt;
         if (!name || !figure_name)
             fail(path, "a [[spec]] lacks its name or figure");
-        if (figure_name->rfind("link.", 0) != 0) {
+        std::string bench = figure_name->substr(0, figure_name->find('.'));
+        if (bench != "link" && bench != "input") {
             if (*figure_name == "rx.trip_v") {
                 rows.trip_min = (*table)["min"].value<double>();
                 rows.trip_max = (*table)["max"].value<double>();
@@ -191,7 +194,7 @@ LinkRows read_link_rows(const std::string& path) {
 
         Bound bound;
         bound.name = *name;
-        bound.value = figure(figure_name->substr(5));
+        bound.value = figure(figure_name->substr(bench.size() + 1));
         bound.min = (*table)["min"].value<double>();
         bound.max = (*table)["max"].value<double>();
         if (!bound.min && !bound.max)
@@ -199,12 +202,18 @@ LinkRows read_link_rows(const std::string& path) {
         double size = std::max(bound.min ? std::fabs(*bound.min) : 0.0, bound.max ? std::fabs(*bound.max) : 0.0);
         bound.scale = size > 0.0 ? size : zero_bound_scale;
 
+        // The input bench has no line, so its rows run once a temperature.
         const auto* at = (*table)["at"].as_table();
-        if (!at || !at->get("line_um"))
-            fail(path, *name + ": a link row needs at.line_um");
-        auto lines = numbers(path, *name + ".at.line_um", at->get("line_um"));
+        std::vector<double> lines{0.0};
+        if (bench == "link") {
+            if (!at || !at->get("line_um"))
+                fail(path, *name + ": a link row needs at.line_um");
+            lines = numbers(path, *name + ".at.line_um", at->get("line_um"));
+        } else if (at && at->get("line_um")) {
+            fail(path, *name + ": the input bench has no line, so its row takes no at.line_um");
+        }
         std::optional<std::vector<double>> temperatures;
-        if (at->get("temp"))
+        if (at && at->get("temp"))
             temperatures = numbers(path, *name + ".at.temp", at->get("temp"));
 
         std::vector<std::size_t> chosen;
@@ -226,7 +235,7 @@ LinkRows read_link_rows(const std::string& path) {
         for (auto c : chosen)
             for (double temperature : temperatures ? *temperatures : std::vector<double>{corners[c].temperature})
                 for (double line : lines)
-                    wanted.emplace_back(c, temperature, line);
+                    wanted.emplace_back(bench, c, temperature, line);
         for (const auto& key : wanted)
             keys[key] = 0;
         row_keys.emplace_back(*name, wanted);
@@ -240,13 +249,13 @@ LinkRows read_link_rows(const std::string& path) {
                                   [](const Corner& corner) { return corner.name == objective_corner; });
     if (objective == corners.end())
         fail(path, "no [[corner]] " + objective_corner + ", the corner of the objective");
-    Key objective_key{static_cast<std::size_t>(objective - corners.begin()), 25.0, -1.0};
+    Key objective_key{"link", static_cast<std::size_t>(objective - corners.begin()), 25.0, -1.0};
     keys[objective_key] = 0;
     for (auto& [key, index] : keys) {
         index = rows.conditions.size();
-        Corner corner = corners[std::get<0>(key)];
-        corner.temperature = std::get<1>(key);
-        rows.conditions.push_back(Condition{corner, std::get<2>(key)});
+        Corner corner = corners[std::get<1>(key)];
+        corner.temperature = std::get<2>(key);
+        rows.conditions.push_back(Condition{corner, std::get<3>(key), std::get<0>(key)});
     }
     for (std::size_t b = 0; b < rows.bounds.size(); ++b)
         for (const auto& key : row_keys[b].second)
@@ -414,14 +423,20 @@ SearchResult size_cell(const SizingOptions& options) {
                 return true;
             }
             const Condition& condition = rows.conditions[condition_index];
-            RunRequest request;
-            request.deck = places.project_root / "benches" / "link.sp";
-            request.corner = condition.corner;
-            request.parameters["line_um"] = fmt::format("{:g}", condition.line_um);
             fs::path own = netlists.at(point);
-            request.netlists = driver ? std::vector<fs::path>{own, partner_netlist}
-                                      : std::vector<fs::path>{partner_netlist, own};
-            request.post = "python3 benches/post/link.py";
+            fs::path driver_netlist = driver ? own : partner_netlist;
+            RunRequest request;
+            request.corner = condition.corner;
+            if (condition.bench == "input") {
+                request.deck = places.project_root / "benches" / "input.sp";
+                request.netlists = {driver_netlist};
+            } else {
+                request.deck = places.project_root / "benches" / "link.sp";
+                request.parameters["line_um"] = fmt::format("{:g}", condition.line_um);
+                request.netlists = driver ? std::vector<fs::path>{own, partner_netlist}
+                                          : std::vector<fs::path>{partner_netlist, own};
+                request.post = "python3 benches/post/link.py";
+            }
             fs::path folder = out / "workers" / fmt::format("worker{}", worker + 1);
             try {
                 outcome.figures = run_deck(request, folder, places).figures;

@@ -10,16 +10,18 @@
 
 namespace fitswing {
 
-// A run of the link bench: corner, temperature and line.
+// A run of a bench: corner, temperature and, for the link bench, line.
 struct Condition {
     Corner corner;  // with the run's temperature
     double line_um = 0.0;
+    std::string bench = "link";  // or "input"
 
     std::string label() const;
 };
 
-// The link rows of the limits file as search bounds, over the conditions that they name, and the condition
-// of the objective: typ_1p20V_25C at 25 C on the pi3 line. Rows of other benches are listed in skipped.
+// The rows of the link and input benches in the limits file as search bounds, over the conditions that they
+// name, and the condition of the objective: typ_1p20V_25C at 25 C on the pi3 line. Rows of other benches are
+// listed in skipped.
 struct LinkRows {
     std::vector<Condition> conditions;
     std::vector<Bound> bounds;
@@ -29,8 +31,8 @@ struct LinkRows {
     std::optional<double> trip_max;
 };
 
-// Throws std::runtime_error for a missing or garbled limits file, a link row without line_um, or a corner
-// that the file does not define.
+// Throws std::runtime_error for a missing or garbled limits file, a link row without line_um, an input row
+// with one, or a corner that the file does not define.
 LinkRows read_link_rows(const std::string& limits_path);
 
 // The receiver's own bounds at the objective's condition. Its trip point lies within trip_centre_v of the

@@ -47,6 +47,17 @@ class Ranges(unittest.TestCase):
         self.assertEqual(entry["misses"], {"snr": (None, "bb -40 C")})
         self.assertFalse(entry["working"])
 
+    def test_the_long_end_stops_at_the_first_line_that_is_not_working(self):
+        entries = ranges.line_table(ranges.read_runs(os.path.join(CASES, "runs")),
+                                    ranges.read_rows(os.path.join(CASES, "limits.toml")))
+        self.assertEqual(ranges.range_ends(entries), {"working": 2000, "no_edge_lost": 5000})
+
+    def test_no_working_line_gives_no_long_end(self):
+        entries = [{"line_um": -1, "working": True, "no_edge_lost": True},
+                   {"line_um": 0, "working": False, "no_edge_lost": False},
+                   {"line_um": 1000, "working": True, "no_edge_lost": True}]
+        self.assertEqual(ranges.range_ends(entries), {"working": None, "no_edge_lost": None})
+
     def test_broken_runs_are_errors(self):
         for folder, words in (("garbled", "not a number"), ("incomplete", "no complete run"),
                               ("no_log", "has no post.log"), ("empty", "no link runs"),

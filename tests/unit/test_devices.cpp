@@ -1,5 +1,6 @@
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -41,6 +42,8 @@ CellSizes ddcd_sizes() {
         sizes.devices[name] = {800, 130, 1};
     sizes.devices["M1"] = {2960, 130, 4};
     sizes.devices["M8"] = {4480, 130, 4};
+    sizes.devices["M15"] = {740, 2000, 1};
+    sizes.devices["M16"] = {1120, 2000, 1};
     return sizes;
 }
 
@@ -133,10 +136,18 @@ TEST_CASE("the DDCD output pair follows the drive") {
     REQUIRE_THROWS_WITH(build_cell("fitswing_ddcd_4", sizes, kit()), ContainsSubstring("even number of fingers"));
 }
 
-TEST_CASE("the DDCD schematic is the 14 devices of the plan") {
+TEST_CASE("the DDCD schematic is the 14 devices of the plan and two MOS capacitors") {
     Sizes sizes{{"fitswing_ddcd_4", ddcd_sizes()}};
     CellView view = build_cell("fitswing_ddcd_4", sizes, kit());
-    REQUIRE(view.schematic.devices.size() == 14);
+    REQUIRE(view.schematic.devices.size() == 16);
+    for (auto [name, type, gate, rail] : {std::tuple{"M15", MosType::n, "XN", "VSS"}, {"M16", MosType::p, "XP", "VDD"}}) {
+        CAPTURE(name);
+        const Device& capacitor = view.schematic.device(name);
+        REQUIRE(capacitor.type == type);
+        REQUIRE(capacitor.gate == gate);
+        REQUIRE(capacitor.drain == rail);
+        REQUIRE(capacitor.source == rail);
+    }
     const Device& m2 = view.schematic.device("M2");
     REQUIRE(m2.drain == "GN");
     REQUIRE(m2.gate == "XN");
@@ -146,6 +157,34 @@ TEST_CASE("the DDCD schematic is the 14 devices of the plan") {
     REQUIRE(m14.gate == "X");
     REQUIRE(view.height == 7560);
     REQUIRE(view.width % 480 == 0);
+}
+
+TEST_CASE("the driver draws at both ends of its knobs") {
+    // The knobs of cells/grid.toml: M2, M7 and M14 from 0.13 um, M9 from 0.5 um, M15 from 0.13 um to 5 um at
+    // 0.74 um wide and M16 from 0.13 um to 3.6 um at 1.12 um wide. A build takes seconds, so the capacitors
+    // take all four pairs of their ends and the other knobs their two ends together.
+    struct Lengths {
+        Coord m2, m9, m7, m14, m15, m16;
+    };
+    const Lengths cases[] = {
+        {130, 500, 130, 130, 130, 130},     {2000, 2000, 3000, 2000, 5000, 3600},
+        {250, 500, 500, 130, 130, 3600},    {250, 500, 500, 130, 5000, 130},
+        {250, 500, 500, 130, 5000, 3600},   {250, 500, 500, 130, 130, 130},
+    };
+    for (const auto& lengths : cases) {
+        CellSizes cell = ddcd_sizes();
+        cell.devices["M2"] = {300, lengths.m2, 1};
+        cell.devices["M9"] = {300, lengths.m9, 1};
+        cell.devices["M7"] = {300, lengths.m7, 1};
+        cell.devices["M14"] = {300, lengths.m14, 1};
+        cell.devices["M15"] = {740, lengths.m15, 1};
+        cell.devices["M16"] = {1120, lengths.m16, 1};
+        CAPTURE(lengths.m2, lengths.m9, lengths.m7, lengths.m14, lengths.m15, lengths.m16);
+        Sizes sizes{{"fitswing_ddcd_4", cell}};
+        CellView view = build_cell("fitswing_ddcd_4", sizes, kit());
+        REQUIRE(view.width % 480 == 0);
+        REQUIRE(view.height == 7560);
+    }
 }
 
 TEST_CASE("the receiver's pairs must match") {

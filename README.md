@@ -6,12 +6,12 @@ fitswing is a standard-cell library for IHP SG13G2 at 1.2 V built around the Dyn
 
 | cell | size (um) | site | pins | function |
 |---|---|---|---|---|
-| fitswing_ddcd_4 | 23.52 x 7.56 | CoreSiteDouble | A, X, VDD, VSS | X = A, reduced swing |
+| fitswing_ddcd_4 | 11.04 x 7.56 | CoreSiteDouble | A, X, VDD, VSS | X = A, reduced swing |
 | fitswing_rxen_1 | 3.36 x 3.78 | CoreSite | A, EN, Y, VDD, VSS | Y = !(A & EN) |
 
 The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The other cells of the first release (DDCD drives 2 and 8, the receiver at drive 2 and the reference buffers) are listed in `signoff/pending` until they are built, and so is everything else of the plan that does not exist yet.
 
-`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. Its device sizes in `cells/sizes.toml` come from the first sizing loop, which drove A from an ideal source. Long channels on the resets M4 and M11 widen the swing at the cold corners, but they make the driver three times as wide as before and put 221 fF to 277 fF on A (row `a_cap` in the clean-clone CI runs of commit fbc6b22). The link bench now drives A through a kit gate and spec row `a_cap` bounds A at 12 fF, so these costs show as misses in `signoff/pending` until the driver is resized (`doc/sizing.md`).
+`fitswing_ddcd_4` is two rows tall, with VSS on both outer rails and VDD in the middle, and declares its site in `lef/fitswing_sites.lef`. The lower row holds half of M1, half of M8 and the helpers of the NMOS driver, the upper row the other halves and the helpers of the PMOS driver. Besides the 14 devices of the paper's driver it has two MOS capacitors, M15 on XN (NMOS to VSS) and M16 on XP (PMOS to VDD), which lengthen the overdrive without loading A. The first loop had lengthened it with long resets on M4 and M11, which put 221 fF to 277 fF on A. Their gates threw XN and XP far past the rails on every edge of A (`doc/sizing.md`, "The overdrive and the resets"). The device sizes in `cells/sizes.toml` come from the second driver loop, on the bench with the kit gate in front of A and with `a_cap` among its constraints.
 
 `fitswing_rxen_1` is a NAND2 input stage followed by two inverters, the last at the kit inverter's unit (N 0.74 um, P 1.12 um). The gain of the two inverters narrows the window between VIL and VIH from 0.149 V to about 2 mV at tt (`benches/rx.sp` in the clean-clone run of commit d8765ec, `doc/link.md`), so the receiver's sensitivity no longer dominates the noise budget, while the NAND2 alone sets the trip point. The loop sized the NAND2. The layout style is described in `doc/layout.md`.
 
@@ -19,17 +19,17 @@ The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The oth
 
 A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends on the line. Each drive therefore states two ranges of minimum-width Metal4 line (0.631 ohm/um, 0.166 fF/um, with 50 fF at the far end). Every functional spec row holds over the working range, and the swing rows hold too over the low-swing range. On a line shorter than the low-swing range the DDCD still works, with a near-full swing and no energy saved.
 
-| cell | working range | low-swing range | from |
-|---|---|---|---|
-| fitswing_ddcd_4 | 0 to 5.75 mm | 5.25 mm to 5.75 mm, held at 5.75 mm only | `make ranges` with the loop's driver (`doc/sizing.md`), on a 0.25 mm grid from 4.5 mm to 6 mm |
+| cell | working range | low-swing range | no lost edge | from |
+|---|---|---|---|---|
+| fitswing_ddcd_4 | 0 to 5.75 mm stated, 0 to 6.5 mm measured | 5.25 mm to 5.75 mm stated, 5.5 mm to 6.5 mm measured | up to 8 mm | `make ranges` at the second driver loop's sizes, 2026-12-20 (`doc/sizing.md`) |
 
-The ranges come from the first loop's runs, with A driven from an ideal source and the one-stage receiver. There every row but the swing rows held from 0 to 5.75 mm, and no edge was lost up to 10 mm. With the kit gate in front of A and the three-stage receiver the short end of the working range now misses: with no line the low noise margin reads -0.162 V and the SNR 0.963 at ss, -40 C. The swing after eight equal bits still exceeds 0.70 of VDD on 5.25 mm (0.741 at ss, 125 C). Both figures come from the clean-clone CI runs of commit fbc6b22. These misses are in `signoff/pending`, and the ranges are scanned again once the driver is resized on the new bench.
+The scan ran every line from 0 to 16 mm at the three corners at -40, 25 and 125 C. Every functional row holds from 0 to 6.5 mm and on the pi3 line, and the swing rows hold from 5.5 mm to 6.5 mm. At 7 mm the noise margins fall just below zero at -40 C, and from 10 mm on edges are lost. The specification's rows and the Liberty's `max_capacitance` still state the working range as 0 to 5.75 mm, because a row at 6.5 mm would add nine link runs to every signoff run (`plan:ranges:working_long_end`). The stated low-swing range keeps its short end at 5.25 mm, where the swing at ff, 125 C is 0.7011 against 0.70 (`fitswing:spec:swing`).
 
 A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 158 mV at 2 um spacing and by 84 mV at 4 um, more than the noise margins hold (`fitswing sim` runs of 2026-12-20 in `doc/link.md`, "Low-swing routing rule").
 
 ## Specification rows
 
-The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. The delays, the first bit after idle, the ceiling and floor, the high noise margin and every row on the pi3 line hold. The input charge, the low noise margin and the SNR with no line at the cold corners, the swing on 5.25 mm and the receiver's offset miss, and they stand in `signoff/pending` with their values. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 49 double sites against its goal of 10 stand in `signoff/pending` as well.
+The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. In the signoff run of this tree on 2026-12-20 every row holds at every condition but two: the swing at ff, 125 C on 5.25 mm is 0.7011 against 0.70, and the receiver's offset band at three sigma is 0.5799 V to 0.6206 V against 0.58 V to 0.62 V. Both stand in `signoff/pending` with their values. A draws 9.5 fF to 10.1 fF against the 12 fF of `a_cap`. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 23 double sites against its goal of 10 stand in `signoff/pending` as well.
 
 ## Building
 
@@ -42,15 +42,15 @@ Two commands, from the repository's root:
 
 `make views` copies the freshly built LEF and schematics over the committed ones in `lef/` and `cells/`, and `make library` the Liberty and Verilog models into `lib/` and `verilog/`. Signoff's rebuilt check fails while they differ. The characterisation runs again only when the tool or `cells/sizes.toml` is newer than its last run.
 
-`make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_ddcd_4 --write`, then `fitswing size fitswing_rxen_1 --write` on the driver's new sizes, then `make views`, `make library` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
+`make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_rxen_1 --write`, then `fitswing size fitswing_ddcd_4 --write` on the receiver's sizes and the receiver's loop again on the driver's levels, then `make views`, `make library` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
 
-The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the layout views, and `fitswing netlist CELL` prints a schematic. `fitswing characterise [CELL ...] --netlists build/extracted --out build` writes the low-swing Liberty at four corners, its early views and the Verilog models (`doc/characterisation.md`). `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
+The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the layout views, and `fitswing netlist CELL` prints a schematic. `fitswing characterise [CELL ...] --netlists build/extracted --out build` writes the low-swing Liberty at four corners, its early views and the Verilog models (`doc/characterisation.md`). `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link and input rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
 
 ## Liberty and timing
 
 `lib/fitswing_ls_CORNER.lib` holds the late views of both cells at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, the corner where a DDCD is slowest. `lib/fitswing_ls_CORNER_early.lib` holds the early views for `read_liberty -min`. Delays are taken at 50 % of VDD and slews between 45 % and 55 % of VDD, stated as 20 % to 80 % equivalents. Every cell is `dont_use`, so a design instantiates them by name. `max_capacitance` on X is 1.0045 pF, the long end of the working range, and `max_transition` on the receiver's A is 40 ns.
 
-On the pi3 lane, OpenSTA with the late views is within 6.2 % of the link bench's first bit after idle from A at every corner. The early views do not bound the line's fastest edge (28 % to 53 % slow at tt and ff), because a bare-load table cannot hold the line's state after a single bit. A hold check across a low-swing lane therefore needs an early derate of at most 0.6 on the lane's cells and wire. `doc/characterisation.md` has the table and the checks that signoff's arcs check cannot make for these cells.
+On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's first bit after idle from A at ss, but 33.5 % short at tt and 50 % short at ff. After idle the driver's overdrive ends within about 1.5 ns and X settles about 70 mV past the trip point, so the far end crosses it slowly, which a bare-load table cannot hold. The early views do not bound the line's fastest edge either (40 % to 90 % slow), because a bare-load table cannot hold the line's state after a single bit. A setup check across a low-swing lane therefore needs a late derate of at least 2.0, and a hold check an early derate of at most 0.52, on the lane's cells and wire. `doc/characterisation.md` has the table (ctest run of this tree on 2026-12-20) and the checks that signoff's arcs check cannot make for these cells.
 
 ## What the project needs
 

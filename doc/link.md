@@ -74,19 +74,19 @@ V_N is the larger of the two sides' sums. A noise margin subtracts every term bu
 
 ## Receiver levels
 
-`fitswing_rxen_1` is a NAND2 followed by two inverters, so its window between VIL and VIH is a few millivolts and its trip point is the NAND2's. The receiver bench (`benches/rx.sp`) sweeps A in 0.25 mV steps with EN high and reads the trip point where Y falls through VDD / 2 and the crowbar current there. The values below come from its runs in `signoff run signoff/fitswing.toml` on a clean clone of commit d8765ec (2026-12-20), at the loop's sizes of the receiver.
+`fitswing_rxen_1` is a NAND2 followed by two inverters, so its window between VIL and VIH is a few millivolts and its trip point is the NAND2's. The receiver bench (`benches/rx.sp`) sweeps A in 0.25 mV steps with EN high and reads the trip point where Y falls through VDD / 2 and the crowbar current there. The values below come from its runs in the 8-core `signoff run signoff/fitswing.toml` of 2026-12-20 on the tree of the second driver loop, at the receiver's sizes from its loop on that driver.
 
 | process, VDD | temperature (C) | VIL (V) | trip point (V) | VIH (V) | VIH - VIL (mV) | crowbar current at the trip point (uA) |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V | -40 | 0.6016 | 0.6025 | 0.6034 | 1.7 | 22.5 |
-| tt, 1.20 V | 25 | 0.5983 | 0.5994 | 0.6006 | 2.3 | 31.5 |
-| tt, 1.20 V | 125 | 0.6001 | 0.6021 | 0.6040 | 3.9 | 50.8 |
-| ss, 1.08 V | -40 | 0.5359 | 0.5364 | 0.5369 | 1.0 | 1.8 |
-| ss, 1.08 V | 25 | 0.5359 | 0.5366 | 0.5372 | 1.3 | 5.3 |
-| ss, 1.08 V | 125 | 0.5372 | 0.5384 | 0.5395 | 2.4 | 14.3 |
-| ff, 1.32 V | -40 | 0.6631 | 0.6644 | 0.6658 | 2.7 | 76.9 |
-| ff, 1.32 V | 25 | 0.6600 | 0.6618 | 0.6636 | 3.6 | 94.7 |
-| ff, 1.32 V | 125 | 0.6664 | 0.6696 | 0.6731 | 6.7 | 119.0 |
+| tt, 1.20 V | -40 | 0.6024 | 0.6032 | 0.6041 | 1.7 | 21.9 |
+| tt, 1.20 V | 25 | 0.5991 | 0.6003 | 0.6014 | 2.2 | 31.8 |
+| tt, 1.20 V | 125 | 0.6012 | 0.6032 | 0.6051 | 3.9 | 50.6 |
+| ss, 1.08 V | -40 | 0.5363 | 0.5368 | 0.5372 | 0.9 | 2.5 |
+| ss, 1.08 V | 25 | 0.5364 | 0.5371 | 0.5378 | 1.4 | 5.1 |
+| ss, 1.08 V | 125 | 0.5379 | 0.5391 | 0.5403 | 2.4 | 14.2 |
+| ff, 1.32 V | -40 | 0.6641 | 0.6655 | 0.6668 | 2.7 | 78.1 |
+| ff, 1.32 V | 25 | 0.6612 | 0.6629 | 0.6648 | 3.6 | 92.5 |
+| ff, 1.32 V | 125 | 0.6679 | 0.6711 | 0.6746 | 6.7 | 118.7 |
 
 The one-stage NAND2's window was 0.084 V to 0.221 V over tt, ss and ff at -40 C and 125 C in the schematic sweeps of the plan's third review. The trip point follows VDD at about half of it, so the margins are still taken against the levels of the same corner and temperature. The crowbar current flows while A rests between the rails with EN high, and the link energy counts it. With EN low the receiver draws at most 0.022 uA (row `rx_idle_current`, ff, 125 C).
 
@@ -109,15 +109,15 @@ Vtn and |Vtp| at W = 1 um, L = 0.13 um, |Vds| = 50 mV and 100 nA, from `fitswing
 
 | process, VDD | temperature (C) | Vtn (V) | \|Vtp\| (V) | VDD - \|Vtp\| - Vtn (V) |
 |---|---|---|---|---|
-| tt, 1.20 V | -40 | 0.422 | 0.414 | 0.364 |
-| tt, 1.20 V | 25 | 0.370 | 0.354 | 0.476 |
-| tt, 1.20 V | 125 | 0.276 | 0.247 | 0.677 |
-| ss, 1.08 V | -40 | 0.485 | 0.491 | 0.104 |
-| ss, 1.08 V | 25 | 0.437 | 0.435 | 0.208 |
-| ss, 1.08 V | 125 | 0.349 | 0.331 | 0.400 |
-| ff, 1.32 V | -40 | 0.361 | 0.342 | 0.617 |
-| ff, 1.32 V | 25 | 0.307 | 0.280 | 0.733 |
-| ff, 1.32 V | 125 | 0.212 | 0.168 | 0.940 |
+| tt, 1.20 V | -40 | 0.6024 | 0.6032 | 0.6041 | 1.7 | 21.9 |
+| tt, 1.20 V | 25 | 0.5991 | 0.6003 | 0.6014 | 2.2 | 31.8 |
+| tt, 1.20 V | 125 | 0.6012 | 0.6032 | 0.6051 | 3.9 | 50.6 |
+| ss, 1.08 V | -40 | 0.5363 | 0.5368 | 0.5372 | 0.9 | 2.5 |
+| ss, 1.08 V | 25 | 0.5364 | 0.5371 | 0.5378 | 1.4 | 5.1 |
+| ss, 1.08 V | 125 | 0.5379 | 0.5391 | 0.5403 | 2.4 | 14.2 |
+| ff, 1.32 V | -40 | 0.6641 | 0.6655 | 0.6668 | 2.7 | 78.1 |
+| ff, 1.32 V | 25 | 0.6612 | 0.6629 | 0.6648 | 3.6 | 92.5 |
+| ff, 1.32 V | 125 | 0.6679 | 0.6711 | 0.6746 | 6.7 | 118.7 |
 
 ngspice's own `meas` of the same sweep agrees with the post-processing to 1 uV.
 
