@@ -65,14 +65,16 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `.ci/run` on clean clones of commit fbc6b22 on 2026-12-20, each of which ended `SIGNOFF OPEN` with every open item on the pending list. The 8-core run had the machine to itself. The 2-core run was `taskset -c 0,1 .ci/run`, and another clean-clone run used the other six cores during its first 16 minutes.
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit a9a21c6 on 2026-12-20, which ended `SIGNOFF OPEN` with every open item on the pending list and had the two cores to itself. The 8-core column is the run of `.ci/run` on a clean clone of the commit after it, which changed only documents, comments and the text of pending rows (PLACEHOLDER_8).
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| Debian packages (already present) | 6 s | 6 s |
-| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | 358 s | 934 s |
-| make check: ctest, 153 tests | 169 s | 375 s |
-| make check: signoff run, of which spec rows 213 s and faults 444 s on 8 cores, 860 s and 1124 s on 2 (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | 665 s | 1993 s |
-| total | 1198 s | 3308 s |
+| Debian packages (already present) | PLACEHOLDER | 4 s |
+| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | PLACEHOLDER | 614 s |
+| make check: ctest, 157 tests | PLACEHOLDER | 526 s |
+| make check: signoff run, of which spec rows 874 s and faults 1036 s on 2 cores (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | PLACEHOLDER | 1916 s |
+| total | PLACEHOLDER | 3060 s |
+
+The fault `ddcd_without_caps` is planted only with `signoff run --release`. Its 27 link runs, about 30 s of one core each, would add about 7 minutes to the 2-core run and leave less than two minutes of the hour for the routed block (`plan:ci:fault_ddcd_without_caps`).
 
 A link run takes about 25 s of one core at tt on the pi3 line (1.7 s of DC sweep and 21.6 s of transient in a `fitswing sim` run of 2026-12-20). Its DC sweep steps 2 mV, because the sweep solves the whole deck at each step, and the crosstalk copy runs only where a line is coupled to its neighbours, which under the routing rule it is not.

@@ -8,7 +8,7 @@ A device is drawn as a diffusion strip of fingers of one width, with the gates a
 
 Source and drain straps are 0.21 um wide, so that a Via1 can land on any of them, and a strap over a single contact grows away from the pads to meet M1.d. Straps of VSS and VDD run straight to their rail. Facing regions of one net in neighbouring columns are bridged on Metal1.
 
-Apart from the receiver's two inverters, different devices do not share diffusion yet, even where their nets would allow it, and a long channel is drawn as one straight gate. M4 (L = 10 um) and M11 (L = 16 um) alone set most of the DDCD's width, so folding long channels and sharing diffusion are the first places to gain area back.
+Apart from the receiver's two inverters, different devices do not share diffusion yet, even where their nets would allow it, and a long channel is drawn as one straight gate. Every device of the DDCD is a column of its own, so sharing diffusion is the first place to gain area back.
 
 ## Wiring
 
@@ -16,7 +16,7 @@ The remaining nets are joined by a maze router on Metal1 and Metal2 with a 20 nm
 
 ## fitswing_ddcd_4
 
-The DDCD is two rows tall. The lower row holds half of M1, the GN helpers (M2 to M7) and half of M8. The upper row is drawn upright with half of M1, the GP helpers (M9 to M14) and half of M8, and is then mirrored into place, so both outer rails are VSS and the NWell is one region across the middle VDD rail. M1 sits above M1 and M8 above M8, so that GN, GP and X cross the VDD rail on straight Metal2 lines.
+The DDCD is two rows tall. The lower row holds half of M1, the GN helpers (M2 to M7), the MOS capacitor M15 on XN and half of M8. The upper row is drawn upright with half of M1, the GP helpers (M9 to M14), the MOS capacitor M16 on XP and half of M8, and is then mirrored into place, so both outer rails are VSS and the NWell is one region across the middle VDD rail. M1 sits above M1 and M8 above M8, so that GN, GP and X cross the VDD rail on straight Metal2 lines.
 
 ## fitswing_rxen_1
 
@@ -30,8 +30,8 @@ Only the NAND2's length moves the stages apart, and its widths change nothing bu
 
 | cell | area (um2) | from |
 |---|---|---|
-| fitswing_ddcd_4 | 177.81 | `signoff run signoff/fitswing.toml`, figure fitswing_ddcd_4.area_um2, at the loop's sizes (58.06 at the start sizes) |
+| fitswing_ddcd_4 | 83.46 | `signoff run signoff/fitswing.toml` of 2026-12-20 on 8 cores, figure fitswing_ddcd_4.area_um2, at the second driver loop's sizes (177.81 at the first loop's, 58.06 at the start sizes) |
 | fitswing_rxen_1 | 12.70 | `signoff run signoff/fitswing.toml --only drc,lvs,pex,lef,original,abutment` on commit 645be59, figure fitswing_rxen_1.area_um2, three stages at the committed sizes (7.26 for the NAND2 alone) |
 | sg13g2_buf_8 | 23.59 | the kit's LEF, SIZE 6.24 BY 3.78 |
 
-The full run gives 25.8 fF of extracted wiring capacitance for fitswing_ddcd_4 (13.8 fF at the start sizes), and the run on 645be59 gives 3.0 fF for fitswing_rxen_1 (figures wiring_fF).
+The same run gives 15.8 fF of extracted wiring capacitance for fitswing_ddcd_4 (25.8 fF at the first loop's sizes, 13.8 fF at the start sizes), and the run on 645be59 gives 3.0 fF for fitswing_rxen_1 (figures wiring_fF).

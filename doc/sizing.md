@@ -27,6 +27,7 @@ The loop writes `build/size/CELL/log.tsv` (every visit with its score), `report.
 | `tests/unit/test_search.cpp` | on synthetic objectives without ngspice: the optimum of a bowl within the count, the same visits twice, ties to the earlier knob and the minus side, a point 1e-9 past a bound losing to a feasible one, a bound broken only at an unwatched condition caught before a move, a void optimum never returned, the count obeyed, and refusals of a zero count, a zero step, a start off the grid and a void start |
 | `tests/unit/test_grid.cpp` | the grid's ladders, and a missing, garbled, zero-count, two-part, off-step, knob-less, unknown-key or falling grid refused |
 | `tests/unit/test_loop_rows.cpp` | the 45 conditions and 10 rows of the limits file, the `a_cap` row on the input bench at its nine conditions, a point 1 aF past `a_cap` losing to one just inside from either start, an input row with a line refused, the receiver's centring and offset bounds just past each side, and the three-sigma statistic in both orders of its samples |
+| `tests/unit/test_devices.cpp` | the driver drawn on whole sites at both ends of every knob of its grid, the capacitors at all four pairs of their ends |
 | `tests/unit/test_runner_deck.cpp` | a mismatch sample takes the kit's mismatch sections and its own seed |
 | `tests/cli_refusals.sh` | `fitswing size` refuses a missing or garbled grid, a count of zero, start sizes off the ladder and a garbled limits file, and writes nothing |
 | `tests/size_short.sh` | a loop of two evaluations with Magic and ngspice, on one knob, one row and one condition, in CI |
