@@ -526,3 +526,18 @@ The sixth table holds the findings of the issue that resized the driver on the k
      - low
      - Listed among the costs in ``doc/sizing.md``; ``peak_vdd_ma`` is printed by every link run.
      - * ``doc/sizing.md``, "The second driver loop"
+   * - 55
+     - **The late views no longer bound the first bit after idle on the pi3 lane.**
+       With the second loop's driver, OpenSTA's late path is 2.8697 ns against 4.3155 ns of ``delay_idle_a_ns`` at tt, 25 C (-33.5 %) and 2.4525 ns against 4.9063 ns at ff, -40 C (-50.0 %); the first loop's driver was within 6.2 %.
+       After idle the overdrive pulls X past the trip point within about 1.5 ns, X then settles at its diode level about 70 mV past the trip point (0.53 V and 0.67 V at tt, 25 C), and the far end creeps across the trip point 3 to 4 ns after A. A table of the driver at a bare load sees the overdrive alone.
+       The loop's move to shorter capacitors, which bought the smaller swing excess of row 53, shortened the overdrive.
+     - high
+     - Open. Until a view holds it, a setup check across a low-swing lane takes a late derate of at least 2.0 on the lane's cells and wire, and the early derate tightens from 0.6 to 0.52.
+     - * ``tests:sta_lane:late:*`` as listed misses in ``tests/sta/lane.py``
+       * ``plan:block:lane_setup_derate`` and ``plan:block:lane_hold_derate``
+   * - 56
+     - **The receiver's offset band is wider than its row at the widest NAND2 that the rows can draw.**
+       At the receiver loop's second sizes the 30 mismatch samples span 0.5799 V to 0.6206 V at three sigma, 40.7 mV against the row's 40 mV, with the trip point centred to 0.4 mV. One step of the NAND2 length to 0.15 um moves the trip point so far that its violation is 0.30 or more, and the compass search moves one knob at a time.
+     - medium
+     - Open. The row stays listed with its value; a search that moves a width with the length is the way to try next.
+     - * ``fitswing:spec:rx_offset`` and ``fitswing:faults:rxen_trip_high``

@@ -29,7 +29,7 @@ A low-swing line must be routed with a VSS shield wire on Metal4 on each side at
 
 ## Specification rows
 
-The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. In the signoff run of this tree on 2026-12-20 every row holds at every condition but two: the swing at ff, 125 C on 5.25 mm is 0.7011 against 0.70, and the receiver's offset band at three sigma is 0.5799 V to 0.6206 V against 0.58 V to 0.62 V. Both stand in `signoff/pending` with their values. A draws 9.5 fF to 10.1 fF against the 12 fF of `a_cap`. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 23 double sites against its goal of 10 stand in `signoff/pending` as well.
+The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. In the CI run on a clean clone of commit a9a21c6 (2026-12-20) every row holds at every condition but two: the swing at ff, 125 C on 5.25 mm is 0.7011 against 0.70, and the receiver's offset band at three sigma is 0.5799 V to 0.6206 V against 0.58 V to 0.62 V. Both stand in `signoff/pending` with their values. A draws 9.5 fF to 10.1 fF against the 12 fF of `a_cap`. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 23 double sites against its goal of 10 stand in `signoff/pending` as well.
 
 ## Building
 
@@ -50,7 +50,7 @@ The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] 
 
 `lib/fitswing_ls_CORNER.lib` holds the late views of both cells at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, the corner where a DDCD is slowest. `lib/fitswing_ls_CORNER_early.lib` holds the early views for `read_liberty -min`. Delays are taken at 50 % of VDD and slews between 45 % and 55 % of VDD, stated as 20 % to 80 % equivalents. Every cell is `dont_use`, so a design instantiates them by name. `max_capacitance` on X is 1.0045 pF, the long end of the working range, and `max_transition` on the receiver's A is 40 ns.
 
-On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's first bit after idle from A at ss, but 33.5 % short at tt and 50 % short at ff. After idle the driver's overdrive ends within about 1.5 ns and X settles about 70 mV past the trip point, so the far end crosses it slowly, which a bare-load table cannot hold. The early views do not bound the line's fastest edge either (40 % to 90 % slow), because a bare-load table cannot hold the line's state after a single bit. A setup check across a low-swing lane therefore needs a late derate of at least 2.0, and a hold check an early derate of at most 0.52, on the lane's cells and wire. `doc/characterisation.md` has the table (ctest run of this tree on 2026-12-20) and the checks that signoff's arcs check cannot make for these cells.
+On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's first bit after idle from A at ss, but 33.5 % short at tt and 50 % short at ff. After idle the driver's overdrive ends within about 1.5 ns and X settles about 70 mV past the trip point, so the far end crosses it slowly, which a bare-load table cannot hold. The early views do not bound the line's fastest edge either (40 % to 90 % slow), because a bare-load table cannot hold the line's state after a single bit. A setup check across a low-swing lane therefore needs a late derate of at least 2.0, and a hold check an early derate of at most 0.52, on the lane's cells and wire. `doc/characterisation.md` has the table (a ctest run of 2026-12-20 on the tree of commit a9a21c6) and the checks that signoff's arcs check cannot make for these cells.
 
 ## What the project needs
 
@@ -65,15 +65,15 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit a9a21c6 on 2026-12-20, which ended `SIGNOFF OPEN` with every open item on the pending list and had the two cores to itself. The 8-core column is the run of `.ci/run` on a clean clone of the commit after it, which changed only documents, comments and the text of pending rows (PLACEHOLDER_8).
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit a9a21c6 on 2026-12-20, with the two cores to itself, and of `.ci/run` on 8 cores on a clean clone of the commit after it (9a8a21f, which changed only documents, comments and the text of pending rows). Both ended `SIGNOFF OPEN` with every open item on the pending list.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| Debian packages (already present) | PLACEHOLDER | 4 s |
-| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | PLACEHOLDER | 614 s |
-| make check: ctest, 157 tests | PLACEHOLDER | 526 s |
-| make check: signoff run, of which spec rows 874 s and faults 1036 s on 2 cores (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | PLACEHOLDER | 1916 s |
-| total | PLACEHOLDER | 3060 s |
+| Debian packages (already present) | 5 s | 4 s |
+| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | 238 s | 614 s |
+| make check: ctest, 157 tests | 157 s | 526 s |
+| make check: signoff run, of which spec rows 221 s and faults 769 s on 8 cores, 874 s and 1036 s on 2 (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | 996 s | 1916 s |
+| total | 1396 s | 3060 s |
 
 The fault `ddcd_without_caps` is planted only with `signoff run --release`. Its 27 link runs, about 30 s of one core each, would add about 7 minutes to the 2-core run and leave less than two minutes of the hour for the routed block (`plan:ci:fault_ddcd_without_caps`).
 

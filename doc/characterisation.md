@@ -41,17 +41,17 @@ The pi3 line of "Low Swing Signaling Using a Dynamic Diode-Connected Driver" (se
 
 ## Signoff's start state
 
-signoff's arcs decks (under `build/signoff/fitswing/models/fitswing_ddcd_4/`) run each point as a transient from the DC operating point, holding the input before its ramp. That is the state of our late tables. Only where a table misses does signoff also try other ways into the same state, such as a start after the opposite edge. A DDCD arc started 10 ns after the opposite edge differs from one started at the DC operating point by 9.4 % (rise) at 0.0186 ns and 0.35 pF at tt, so the start state is pinned (`tests/characterise/start_state.py`, in the ctest run of this tree on 2026-12-20). At 0.01 pF the driver with the MOS capacitors differs by only 3.2 % (rise) and 4.0 % (fall), where the first loop's driver differed by 10.2 % and 5.4 %. The test's cases at 0.01 pF ask for more than 5 %, so both stand as listed misses (`tests:start_state:*`).
+signoff's arcs decks (under `build/signoff/fitswing/models/fitswing_ddcd_4/`) run each point as a transient from the DC operating point, holding the input before its ramp. That is the state of our late tables. Only where a table misses does signoff also try other ways into the same state, such as a start after the opposite edge. A DDCD arc started 10 ns after the opposite edge differs from one started at the DC operating point by 9.4 % (rise) at 0.0186 ns and 0.35 pF at tt, so the start state is pinned (`tests/characterise/start_state.py`, in a ctest run of 2026-12-20 on the tree of commit a9a21c6). At 0.01 pF the driver with the MOS capacitors differs by only 3.2 % (rise) and 4.0 % (fall), where the first loop's driver differed by 10.2 % and 5.4 %. The test's cases at 0.01 pF ask for more than 5 %, so both stand as listed misses (`tests:start_state:*`).
 
 ## Results
 
-In the 8-core run of `signoff run signoff/fitswing.toml` on this tree on 2026-12-20, at the second driver loop's sizes, logic (17 items), liberty (58 items) and rebuilt (15 items) pass at all four corners. Arcs passes 81 of 94 items. The other 13 are delays and slews from the receiver's A, which stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
+In the 2-core CI run on a clean clone of commit a9a21c6 on 2026-12-20, at the second driver loop's sizes, logic (17 items), liberty (58 items) and rebuilt (15 items) pass at all four corners. Arcs passes 81 of 94 items. The other 13 are delays and slews from the receiver's A, which stand in `signoff/pending` as 'tool:' rows, and our own checks stand in for them:
 
 - For an input with stated levels, signoff takes the library's slew thresholds as shares of those levels and has no setting for shares of VDD. Our tables take every slew as a share of VDD, because OpenSTA hands X's slew to A as it is and a lane needs one basis on X and A. signoff's ramp for a given index is therefore five times longer. At typ, 6 ns and 20 fF our table gives 0.539 ns (rise) where signoff's ramp gives 0.963 ns. `tests/characterise/receiver_a.py` simulates the middle grid point at typ and at slow_1p08V_m40C with our ramp and agrees within 0.4 %.
 
 The DDCD's energy items pass at every corner since its `[[cell]]` entry sets `step_ns = 10`, one bit, the window of our energy tables. Before, signoff's window of four delays and five transitions, about 1 ns, cut the supply current that a DDCD draws for nanoseconds after X has switched (26.8 fJ against 89.8 fJ at slow_1p08V_125C). The receiver's energy item at fast_1p32V_m40C, which signoff's longer ramp from A had failed, passes with the three-stage receiver.
 
-Second measurements, each a ctest of `make check`, from the ctest run of this tree on 2026-12-20 unless a row says otherwise:
+Second measurements, each a ctest of `make check`, from a ctest run of 2026-12-20 on the tree of commit a9a21c6 unless a row says otherwise:
 
 | test | compares | result |
 |---|---|---|
@@ -70,7 +70,7 @@ Three more second measurements came with the kit gate in front of A and the thre
 | `tests/characterise/input_cap.py` | `a_cap_ff` of `benches/input.sp` at tt against the Liberty pin capacitance of A | 9.83 against 9.85 fF (-0.2 %, the larger edge against the mean of both); limit 15 % |
 | `tests/characterise/receiver_window.py` | VIL, VIH and the window of the link bench, run with a 0.25 mV sweep, against `benches/rx.sp` on the receiver alone, at tt | equal to 1 uV (window 2.23 mV); limits 0.2 mV and 0.4 mV |
 
-The first is from a run of 2026-12-20 on the one-stage receiver, which its figure does not depend on. The other two are from the ctest run of this tree.
+The first is from a run of 2026-12-20 on the one-stage receiver, which its figure does not depend on. The other two are from the same ctest run.
 
 The MOS capacitors of the driver have their own second measurement. `tests/characterise/mos_cap.py` runs `benches/mos_cap.sp`, which ramps the gate of an NMOS at M15's start size (0.74 um by 2.7 um) and of a PMOS at M16's (1.12 um by 1.8 um) with |Vgs| from 0.6 V to VDD at tt, and compares the charge with Cox W L from the oxide thickness and permittivity of the kit's model cards, with their overlap and fringe terms. The simulation gives 25.08 fF and 24.39 fF against 31.35 fF and 35.11 fF, -20.0 % and -30.5 % against a limit of 10 %, so both cases are listed misses. The cards model the quantum shift of the inversion charge and poly depletion, which hold the inversion capacitance below Cox, and with both switched off in a copy of the cards the gaps were -6.7 % and -6.9 %. The test still bounds a factor of 2.
 
@@ -78,7 +78,7 @@ The flow test's run without `dont_use` (on a copy) shows the attribute's effect 
 
 ## The lane in OpenSTA
 
-`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. The lane starts at A, so it is compared with the bench's delays from A: `delay_idle_a_ns` for the late path and `delay_least_ns` for the early one. In the bench A is driven by the kit's `sg13g2_buf_2`, whose edge into the driver's 10 fF is about as fast as the lane's input transition of 0.06 ns. Its table from the ctest run of this tree on 2026-12-20:
+`tests/sta/lane.py` times an input port, `fitswing_ddcd_4`, the pi3 line as SPEF, `fitswing_rxen_1` and an output port with 5 fF, with the late views as -max and the early views as -min, and runs the link bench on the extracted netlists at the same conditions. The lane starts at A, so it is compared with the bench's delays from A: `delay_idle_a_ns` for the late path and `delay_least_ns` for the early one. In the bench A is driven by the kit's `sg13g2_buf_2`, whose edge into the driver's 10 fF is about as fast as the lane's input transition of 0.06 ns. Its table from the same ctest run:
 
 | case | STA path (ns) | bench | bench (ns) | error |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ The early views do not bound the fastest edge of the line either. After a single
 
 ## Run time
 
-Both runs were made on 2026-12-20 on the netlists of the first loop's driver and wrote the same eight files byte for byte. On this tree, with the MOS capacitors, `make views library` took 3 min 2 s on 8 cores (19.3 CPU-minutes, `signoff extract` and the tool's build included).
+Both runs were made on 2026-12-20 on the netlists of the first loop's driver and wrote the same eight files byte for byte. On the tree of commit a9a21c6, with the MOS capacitors, `make views library` took 3 min 2 s on 8 cores (19.3 CPU-minutes, `signoff extract` and the tool's build included).
 
 | run | cores | time |
 |---|---|---|

@@ -191,7 +191,7 @@ The receiver's loop then ran again on the driver's levels (`fitswing size fitswi
 
 ### Results at the second loop's sizes
 
-Worst value of each row, from `signoff run signoff/fitswing.toml` on this tree at both cells' chosen sizes (27 runs a link row, 9 for `a_cap`):
+Worst value of each row, from `signoff run signoff/fitswing.toml` in the 2-core CI run on a clean clone of commit a9a21c6 (27 runs a link row, 9 for `a_cap`), the same to the printed digit as the 8-core run before it:
 
 | row | bound | worst | where | runs that miss |
 |---|---|---|---|---|
@@ -207,7 +207,7 @@ Worst value of each row, from `signoff run signoff/fitswing.toml` on this tree a
 | a_cap | at most 12 fF | 10.12 fF | ff, -40 C | 0 |
 | rx_offset | 0.58 V to 0.62 V | 0.5799 V to 0.6206 V | tt, 25 C, 30 mismatch samples | both sides |
 
-At tt, 25 C on the pi3 line the link now takes 0.127 pJ a bit, of which 0.0037 pJ in the kit gate and 0.103 pJ in the driver, and its worse delay is 4.40 ns (the first bit after idle, from the kit gate's input). The first loop's driver on the same bench took 0.199 pJ and 3.22 ns. Energy fell by 36 %, the worse delay grew by 37 %, and the energy-delay product fell from 0.641 to 0.558 pJ ns. The cell is 11.04 um wide (83.46 um2) against 23.52 um, and A draws 9.5 fF to 10.1 fF against 221 fF to 277 fF. The resets' short channels raise the peak supply current, which no row bounds: 0.770 mA at tt, 25 C on the pi3 line against 0.735 mA (`peak_vdd_ma` of the same runs), and the review runs read 1.006 mA against 0.861 mA at ff, 125 C on 5.25 mm (review row 54).
+In the same run, at tt, 25 C on the pi3 line the link takes 0.127 pJ a bit, of which 0.0037 pJ in the kit gate and 0.103 pJ in the driver, and its worse delay is 4.40 ns (the first bit after idle, from the kit gate's input). The first loop's driver on the same bench took 0.199 pJ and 3.22 ns (`fitswing sim benches/link.sp` on the extracted cells of commit d8765ec). Energy fell by 36 %, the worse delay grew by 37 %, and the energy-delay product fell from 0.641 to 0.558 pJ ns. The cell is 11.04 um wide (83.46 um2) against 23.52 um, and A draws 9.5 fF to 10.1 fF against 221 fF to 277 fF. The resets' short channels raise the peak supply current, which no row bounds: 0.770 mA at tt, 25 C on the pi3 line (`peak_vdd_ma` of the sign-off run) against 0.735 mA in the run of commit d8765ec, and the review runs read 1.006 mA against 0.861 mA at ff, 125 C on 5.25 mm (review row 54).
 
 ### Line ranges at the second loop's sizes
 
@@ -222,7 +222,7 @@ At tt, 25 C on the pi3 line the link now takes 0.127 pJ a bit, of which 0.0037 p
 | 5.25 mm | swing 0.701 (ff, 125 C) | yes | no |
 | 5.5 mm to 6.5 mm | none | yes | yes |
 | 7 mm | low_noise_margin -0.006 V (ss, -40 C), high_noise_margin -0.004 V (tt, -40 C) | no | no |
-| 8 mm | both noise margins (-0.046 V), delay_idle_ns 9.3 ns (tt, -40 C) | no | no |
+| 8 mm | low_noise_margin -0.046 V (ss, -40 C), high_noise_margin -0.036 V and delay_idle_ns 9.3 ns (tt, -40 C) | no | no |
 | 10 mm | both noise margins, snr 0.90, delay_ns 7.08 ns, 4 edges lost | no | no |
 | 12 mm to 16 mm | every functional row, 4 to 8 edges lost | no | no |
 
