@@ -1,10 +1,11 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
 TOOL := $(BUILD)/tool/fitswing
 
-.PHONY: all tool cells views characterise library size ranges test signoff check clean
+.PHONY: all tool cells views characterise library size ranges block line test signoff check clean
 
-all: characterise
+all: block line
 
 tool:
 	cmake -S . -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=RelWithDebInfo
@@ -53,10 +54,37 @@ ranges: cells
 	-signoff sim signoff/fitswing.toml link --at line_um=-1,$(RANGE_LINES)
 	python3 benches/ranges.py | tee $(BUILD)/ranges.md
 
-test: characterise
+# BLOCK
+# blocks/link through ORFS on the freshly built cells, then its own checks: the fitswing instances of the RTL
+# in both netlists, the shields of every line, and each lane's setup and hold. The flow starts afresh each
+# time a block file or the cells change, because ORFS does not track its hook scripts.
+BLOCK := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/link/base
+LINE_NETS := --net 'line[0]' --net 'line[1]'
+
+block: characterise
+	$(MAKE) $(BLOCK)/done
+
+$(BLOCK)/done: $(STAMP) blocks/count_cells.py blocks/shield_check.py $(wildcard blocks/link/*)
+	rm -rf $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
+		NUM_CORES=$(JOBS)
+	python3 blocks/count_cells.py blocks/link/link.v $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v
+	openroad -python -exit blocks/shield_check.py --db $(BLOCK_RESULTS)/6_final.odb $(LINE_NETS) \
+		--report $(BLOCK)/shields.md
+	BLOCK_RESULTS=$(BLOCK_RESULTS) CELLS_LIB=$(BUILD)/lib PLATFORM_DIR=$(FLOW_HOME)/platforms/ihp-sg13g2 \
+		sta -no_init -no_splash -exit blocks/link/timing.tcl > $(BLOCK)/timing.md 2> $(BLOCK)/timing.log
+	cat $(BLOCK)/timing.md
+	touch $@
+
+# The link bench at tt on the longest routed line and on the Metal4 model of its length
+line: block
+	python3 blocks/line_compare.py run --out $(BUILD)/line
+
+test: block
 	cd $(BUILD)/tool && ctest --output-on-failure -j $(JOBS)
 
-signoff: characterise
+signoff: block
 	signoff run signoff/fitswing.toml
 
 check: test signoff

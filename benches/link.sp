@@ -4,8 +4,10 @@ fitswing_ddcd_4 behind sg13g2_buf_2, driving a line into fitswing_rxen_1
 * line_um selects the line: a negative value is the pi3 line of "Low Swing Signaling Using a
 * Dynamic Diode-Connected Driver" (section 2, CL = 1 pF, Cw = 0.7 pF, Rw = 2800 ohm), zero is no line
 * at all, and a positive value is that length of minimum-width Metal4 (ORFS setRC) with load_ff at
-* its far end. couple_af_um is the coupling to the two full-swing neighbours per um of line. Under
-* the low-swing routing rule, a VSS shield on each side at 1 um, Magic extracts none (benches/coupling).
+* its far end. The one exception is -2, the routed line that blocks/line_spice.py writes, given with
+* --netlist and with load_ff at its far end. couple_af_um is the coupling to the two full-swing
+* neighbours per um of line. Under the low-swing routing rule, a VSS shield on each side at 1 um, Magic
+* extracts none (benches/coupling).
 .param line_um=-1
 .param load_ff=50
 .param couple_af_um=0
@@ -25,9 +27,9 @@ fitswing_ddcd_4 behind sg13g2_buf_2, driving a line into fitswing_rxen_1
 .param pi3_c=1.7p pi3_r=2800
 .param m4_ohm_um=0.631 m4_f_um=0.166f
 .param coupled_um={line_um < 0 ? pi3_r/m4_ohm_um : line_um}
-.param wire_r={line_um < 0 ? pi3_r : m4_ohm_um*line_um}
-.param wire_c={line_um < 0 ? pi3_c : m4_f_um*line_um}
-.param far_c={line_um < 0 ? 0 : load_ff*1f}
+.param wire_r={line_um == -2 ? 0 : (line_um < 0 ? pi3_r : m4_ohm_um*line_um)}
+.param wire_c={line_um == -2 ? 0 : (line_um < 0 ? pi3_c : m4_f_um*line_um)}
+.param far_c={line_um == -2 ? load_ff*1f : (line_um < 0 ? 0 : load_ff*1f)}
 .param agg_c={m4_f_um*coupled_um}
 .param couple_c={couple_af_um*1e-18*coupled_um}
 
@@ -128,6 +130,19 @@ cc11 xvictim.n11 xneighbour.n11 {couple_c/12}
 cc12 far afar {couple_c/24}
 .ends
 
+* ROUTED LINE
+* ngspice keeps the first definition of a subcircuit, and the runner includes the netlists ahead of the
+* deck, so the routed_line of the netlist replaces the stand-in below. The stand-in lets the other kinds
+* parse, and its diode has no model, so a routed run without the netlist is void.
+.subckt routed_line near far
+dmissing near far no_routed_line_netlist
+.ends
+
+.subckt routed near far
+xnet near far routed_line
+cload far 0 {far_c}
+.ends
+
 * SUPPLIES
 * Each measured copy has supplies of its own, so that its currents can be read apart. vsrc1 feeds the
 * kit gate that drives copy 1's A.
@@ -187,7 +202,12 @@ xrx5 far5 en y5 vdd vss fitswing_rxen_1
 cy5 y5 0 5f
 
 * A subcircuit cannot be chosen by a parameter, so each kind of line has its own instances.
-.if (line_um < 0)
+.if (line_um == -2)
+xline1 x1 far1 routed
+xline2 x2 far2 routed
+xline4 x4 far4 routed
+xline5 x5 far5 routed
+.elseif (line_um < 0)
 xline1 x1 far1 pi3
 xline2 x2 far2 pi3
 xline4 x4 far4 pi3
@@ -248,6 +268,12 @@ vp_sweep_step p_sweep_step 0 {sweep_step}
 
 .control
 set filetype=binary
+* The routed line's coupling is grounded in its extraction, so there is no coupled copy to run.
+if @vp_line[dc] = -2 & @vp_coupling[dc] > 0
+  echo line_um = -2 takes no couple_af_um
+  quit 3
+end
+
 let supply = @vdd[dc]
 let step = @vp_sweep_step[dc]
 dc vsweep 0 $&supply $&step
@@ -255,10 +281,15 @@ write link_dc.raw v(sweep) v(ysweep) i(vvtn_d) i(vvtp_d) v(vdd)
 rusage time
 
 tran 50p 410n 0 50p
-* The line's inner nodes differ between the pi3 line, no line and Metal4.
+* The line's inner nodes differ between the pi3 line, no line and Metal4. The extraction names those of
+* the routed line, so every vector goes out and the post-processing picks them.
 let line = v(p_line)[0]
 if line < 0
-  write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(far1)
+  if line = -2
+    write link_line.raw
+  else
+    write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(far1)
+  end
 else
   if line = 0
     write link_line.raw v(x1) v(far1)

@@ -541,3 +541,51 @@ The sixth table holds the findings of the issue that resized the driver on the k
      - medium
      - Open. The row stays listed with its value; a search that moves a width with the length is the way to try next.
      - * ``fitswing:spec:rx_offset`` and ``fitswing:faults:rxen_trip_high``
+
+The seventh table holds the findings of the routed block's issue: what the flow, signoff's routed check and the first floorplans showed while the block was built.
+
+.. list-table:: Routed block
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - **A line drawn as an ordinary routed wire stops the flow.**
+       With the lines drawn as dbWire before global routing, the global router took the whole block for detailed-routed, wrote no guides, and detailed routing stopped with "Global routing failed".
+     - high
+     - Each line is special wiring of its own net until detailed routing is done, and ``lines_wired.tcl`` then turns it into an ordinary wire for OpenRCX, timing and the GDS.
+     - * ``make block``, and the routed check's LVS on the block
+   * - 58
+     - **A dont_touch instance keeps its supply pins unconnected.**
+       Marked in the floorplan's hook, the fixed drivers and receivers were skipped by ``global_connect`` (ODB-0383, then PDN-0189 for each VDD and VSS pin).
+     - high
+     - The drivers, receivers and lines are marked after the supply grid is built.
+     - * the routed check's LVS, 224 devices
+   * - 59
+     - **The first lines broke M2.b twice.**
+       A shield's via stack on the driver's top VSS rail put its Metal2 0.12 um from the driver's X strip, and the Via2 at the driver end, 0.21 um tall on the 0.20 um strip, left a notch of 0.20 um to X's vertical strip.
+     - high
+     - Shield stacks only on rails at least 1 um inside the channel, and the driver end 4.605 um into the cell, 0.21 um clear of the vertical strip.
+     - * the routed check's DRC
+   * - 60
+     - **The platform's ring makes the block's DRC slow.**
+       The ring wants a core over 100 um wide. On a die of 160 um by 1300 um the routed check took 294 s, 281 s of it in the single-threaded extra rules.
+     - medium
+     - The platform's grid without its ring, on a die of 75 um by 1060 um: 51 s.
+     - * the CI step times in the README
+   * - 61
+     - **A TopMetal1 stripe's via stacks pass Metal4 at every rail.**
+       In the first floorplan a VSS stripe ran at x = 108.26 um to 110.46 um, across the first driver and 1.2 um from its shield.
+     - medium
+     - The stripes run to the left of the lanes.
+     - * ``blocks/shield_check.py``, nearest foreign wire 10.8 um
+   * - 62
+     - **The first lines were 1 mm less 0.17 um.**
+       On a core 1030 um tall each line ran 999.83 um via to via.
+     - low
+     - The core is 10 um taller, for 1007.39 um.
+     - * the shield check's Metal4 length in ``build/block/shields.md``

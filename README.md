@@ -27,6 +27,10 @@ The scan ran every line from 0 to 16 mm at the three corners at -40, 25 and 125 
 
 A low-swing line must be routed with a VSS shield wire on Metal4 on each side at 1 um spacing. Without it a full-swing neighbour moves the far end of the pi3 line by 158 mV at 2 um spacing and by 84 mV at 4 um, more than the noise margins hold (`fitswing sim` runs of 2026-12-20 in `doc/link.md`, "Low-swing routing rule").
 
+## The routed block
+
+`blocks/link` carries two lanes, each `fitswing_ddcd_4` into `fitswing_rxen_1`, up a die 75 um by 1060 um, with kit flip-flops at both ends (`doc/block.md`). Each line runs 1007.39 um on minimum-width Metal4 with a VSS shield on each side at 1 um, drawn before routing and checked on the routed database. Both lanes lie inside the driver's working range (0 to 5.75 mm) and below its low-swing range (5.25 mm to 5.75 mm), so they swing nearly rail to rail. OpenRCX extracts 104.7 aF/um for the shielded line against the 166 aF/um of the Metal4 model, and `doc/routed_line.md` runs the extracted line in the link bench beside the model. Signoff's routed check passes on the block's GDS, DRC and LVS both (`make block` and `signoff run signoff/fitswing.toml --only routed` on the working tree of 2026-12-21).
+
 ## Specification rows
 
 The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. In the CI run on a clean clone of commit a9a21c6 (2026-12-20) every row holds at every condition but two: the swing at ff, 125 C on 5.25 mm is 0.7011 against 0.70, and the receiver's offset band at three sigma is 0.5799 V to 0.6206 V against 0.58 V to 0.62 V. Both stand in `signoff/pending` with their values. A draws 9.5 fF to 10.1 fF against the 12 fF of `a_cap`. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 23 double sites against its goal of 10 stand in `signoff/pending` as well.
@@ -37,8 +41,8 @@ Two commands, from the repository's root:
 
 | command | does |
 |---|---|
-| `make` | builds the tool, writes every cell's GDS, LEF and schematic under `build/`, extracts the cells with `signoff extract` and characterises them into `build/lib` and `build/verilog` |
-| `make check` | runs the unit tests and the characterisation tests (ctest) and then `signoff run signoff/fitswing.toml` on what `make` built |
+| `make` | builds the tool, writes every cell's GDS, LEF and schematic under `build/`, extracts the cells with `signoff extract`, characterises them into `build/lib` and `build/verilog`, and builds the block `blocks/link` in `build/block` with its checks |
+| `make check` | runs the unit tests and the characterisation tests (ctest) and then `signoff run signoff/fitswing.toml` on what `make` built, the block included |
 
 `make views` copies the freshly built LEF and schematics over the committed ones in `lef/` and `cells/`, and `make library` the Liberty and Verilog models into `lib/` and `verilog/`. Signoff's rebuilt check fails while they differ. The characterisation runs again only when the tool or `cells/sizes.toml` is newer than its last run.
 
@@ -56,7 +60,7 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 - Debian packages: cmake, g++, make, catch2, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev, python3. `.ci/run` installs them. The post-processing of the benches uses Python's standard library alone.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic, netgen, KLayout and ngspice, and `$PYTHON_EXE` pointing at a Python with the `klayout` module (the GDS read-back test and the coupling bench use it).
-- OpenSTA (`sta`), Yosys and OpenROAD for the lane and flow tests, and OpenROAD-flow-scripts in `$FLOW_HOME` for the ihp-sg13g2 platform's wire values.
+- OpenSTA (`sta`), Yosys and OpenROAD for the lane and flow tests, and OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when unset) for the block and the ihp-sg13g2 platform's wire values.
 - `signoff`, the sign-off command of this machine. `make check` runs it, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing check is on the pending list, so the library is not yet signed off.
 
 ## Open items

@@ -8,9 +8,10 @@ The parameter `line_um` selects the line.
 
 | line_um | line |
 |---|---|
-| negative | the pi3 line of "Low Swing Signaling Using a Dynamic Diode-Connected Driver" (section 2): CL = 1 pF, Cw = 0.7 pF, Rw = 2800 ohm as C/6, R/3, C/3, R/3, C/3, R/3, C/6 |
+| negative, -1 by default | the pi3 line of "Low Swing Signaling Using a Dynamic Diode-Connected Driver" (section 2): CL = 1 pF, Cw = 0.7 pF, Rw = 2800 ohm as C/6, R/3, C/3, R/3, C/3, R/3, C/6 |
 | 0 | no line, the receiver and 50 fF beside the driver |
 | a length | minimum-width Metal4 of that length in 12 pi segments (0.631 ohm/um, 0.166 fF/um, the ORFS setRC values) with 50 fF at the far end |
+| -2 | the routed line that `blocks/line_spice.py` writes from the block's extraction, given with `--netlist`, with 50 fF at the far end (`doc/routed_line.md`) |
 
 The far-end load of 50 fF stands for the receiver's fanout and its local wiring. The receiver's own input is on top of it.
 
@@ -109,15 +110,15 @@ Vtn and |Vtp| at W = 1 um, L = 0.13 um, |Vds| = 50 mV and 100 nA, from `fitswing
 
 | process, VDD | temperature (C) | Vtn (V) | \|Vtp\| (V) | VDD - \|Vtp\| - Vtn (V) |
 |---|---|---|---|---|
-| tt, 1.20 V | -40 | 0.6024 | 0.6032 | 0.6041 | 1.7 | 21.9 |
-| tt, 1.20 V | 25 | 0.5991 | 0.6003 | 0.6014 | 2.2 | 31.8 |
-| tt, 1.20 V | 125 | 0.6012 | 0.6032 | 0.6051 | 3.9 | 50.6 |
-| ss, 1.08 V | -40 | 0.5363 | 0.5368 | 0.5372 | 0.9 | 2.5 |
-| ss, 1.08 V | 25 | 0.5364 | 0.5371 | 0.5378 | 1.4 | 5.1 |
-| ss, 1.08 V | 125 | 0.5379 | 0.5391 | 0.5403 | 2.4 | 14.2 |
-| ff, 1.32 V | -40 | 0.6641 | 0.6655 | 0.6668 | 2.7 | 78.1 |
-| ff, 1.32 V | 25 | 0.6612 | 0.6629 | 0.6648 | 3.6 | 92.5 |
-| ff, 1.32 V | 125 | 0.6679 | 0.6711 | 0.6746 | 6.7 | 118.7 |
+| tt, 1.20 V | -40 | 0.422 | 0.414 | 0.364 |
+| tt, 1.20 V | 25 | 0.370 | 0.354 | 0.476 |
+| tt, 1.20 V | 125 | 0.276 | 0.247 | 0.677 |
+| ss, 1.08 V | -40 | 0.485 | 0.491 | 0.104 |
+| ss, 1.08 V | 25 | 0.437 | 0.435 | 0.208 |
+| ss, 1.08 V | 125 | 0.349 | 0.331 | 0.400 |
+| ff, 1.32 V | -40 | 0.361 | 0.342 | 0.617 |
+| ff, 1.32 V | 25 | 0.307 | 0.280 | 0.733 |
+| ff, 1.32 V | 125 | 0.212 | 0.168 | 0.940 |
 
 ngspice's own `meas` of the same sweep agrees with the post-processing to 1 uV.
 
