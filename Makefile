@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 FLOW_HOME ?= /opt/orfs/flow
 TOOL := $(BUILD)/tool/fitswing
 
-.PHONY: all tool cells views characterise library size ranges block line test signoff check clean
+.PHONY: all tool cells views characterise library size ranges block block_free line test signoff check clean
 
 all: block line
 
@@ -69,13 +69,22 @@ $(BLOCK)/done: $(STAMP) blocks/count_cells.py blocks/shield_check.py $(wildcard 
 	rm -rf $(BLOCK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
 		NUM_CORES=$(JOBS)
-	python3 blocks/count_cells.py blocks/link/link.v $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v
+	python3 blocks/count_cells.py blocks/link/link.v $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v $(LINE_NETS)
 	openroad -python -exit blocks/shield_check.py --db $(BLOCK_RESULTS)/6_final.odb $(LINE_NETS) \
 		--report $(BLOCK)/shields.md
 	BLOCK_RESULTS=$(BLOCK_RESULTS) CELLS_LIB=$(BUILD)/lib PLATFORM_DIR=$(FLOW_HOME)/platforms/ihp-sg13g2 \
 		sta -no_init -no_splash -exit blocks/link/timing.tcl > $(BLOCK)/timing.md 2> $(BLOCK)/timing.log
 	cat $(BLOCK)/timing.md
 	touch $@
+
+# Outside CI: the same block on a short die with the placer choosing every place and the router every wire,
+# for signoff run signoff/fitswing.toml -D block=block_free --only routed. It shows that the cells can be
+# placed anywhere under the grid, which the fixed lanes of the block never try.
+block_free: characterise
+	rm -rf $(BUILD)/block_free
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/block_free \
+		NUM_CORES=$(JOBS) POST_FLOORPLAN_TCL= POST_PDN_TCL= POST_DETAIL_ROUTE_TCL= DIE_AREA="0 0 75 200" \
+		CORE_AREA="10 10 65 190"
 
 # The link bench at tt on the longest routed line and on the Metal4 model of its length
 line: block

@@ -114,6 +114,11 @@ def distance(first, second):
     return math.hypot(dx, dy)
 
 
+def nearest_foreign(line, layer_nets, excluded):
+    return min(((distance(mine, rect), other) for net_id, (other, rects) in layer_nets.items()
+                if net_id not in excluded for rect in rects for mine in line), default=None)
+
+
 # COVERAGE
 # Rectangles are turned so that the first axis runs across the segment; side -1 is left (or below).
 
@@ -137,7 +142,7 @@ def covered(segment, side, shields, foreign, limit):
     return merged_length(pieces)
 
 
-def check(block, name, layer, layer_nets, shield_id, limit):
+def check(block, name, layer, adjacent, shapes_by_layer, shield_id, limit):
     net = find_net(block, name)
     if not net:
         return dict(net=name, missing=True)
@@ -148,17 +153,18 @@ def check(block, name, layer, layer_nets, shield_id, limit):
             lengths[layer_name] = lengths.get(layer_name, 0) + max(rect[2] - rect[0], rect[3] - rect[1])
     segments = [rect for layer_name, rect, segment in shapes if segment and layer_name == layer]
     line = [rect for layer_name, rect, _ in shapes if layer_name == layer]
+    layer_nets = shapes_by_layer[layer]
+    excluded = (net.getId(), shield_id)
     shields = layer_nets.get(shield_id, ("", []))[1]
-    foreign = [(rect, other) for net_id, (other, rects) in layer_nets.items()
-               if net_id not in (net.getId(), shield_id) for rect in rects]
-    foreign_rects = [rect for rect, _ in foreign]
+    foreign_rects = [rect for net_id, (_, rects) in layer_nets.items() if net_id not in excluded for rect in rects]
 
     total = sum(max(rect[2] - rect[0], rect[3] - rect[1]) for rect in segments)
     result = dict(net=name, missing=False, lengths=lengths, total=total)
     for side, label in ((-1, "left"), (1, "right")):
         cover = sum(covered(segment, side, shields, foreign_rects, limit) for segment in segments)
         result[label] = Fraction(cover, total) if total else None
-    result["nearest"] = min(((distance(mine, rect), other) for mine in line for rect, other in foreign), default=None)
+    result["nearest"] = nearest_foreign(line, layer_nets, excluded)
+    result["adjacent"] = {name: nearest_foreign(line, shapes_by_layer[name], excluded) for name in adjacent}
     return result
 
 
@@ -169,33 +175,50 @@ def percent(share):
     return "none" if share is None else f"{math.floor(share * 10000) / 100:.2f}"
 
 
-def report(results, args, dbu):
+def within_window(nearest, dbu):
+    return nearest is not None and nearest[0] <= WINDOW * dbu
+
+
+def report(results, args, adjacent, dbu):
     layer = args.layer
-    lines = [f"| Net | {layer} um | Other layers um | Left % | Right % | Nearest foreign um | Foreign net |",
-             "| --- | ---: | --- | ---: | ---: | ---: | --- |"]
+    clearance = round((args.spacing - TOLERANCE) * dbu)
+    heads = ["Net", f"{layer} um", "Other layers um", "Left %", "Right %", "Nearest foreign um", "Foreign net"]
+    heads += [f"Nearest on {name} um (net)" for name in adjacent]
+    lines = ["| " + " | ".join(heads) + " |",
+             "| --- | ---: | --- | ---: | ---: | ---: | --- |" + " ---: |" * len(adjacent)]
     shares = []
+    crowded = False
     for result in results:
         if result["missing"]:
-            lines.append(f"| {result['net']} | missing | | | | | |")
+            lines.append(f"| {result['net']} | missing | | | | | |" + " |" * len(adjacent))
             continue
         others = ", ".join(f"{name} {length / dbu:.2f}" for name, length in sorted(result["lengths"].items())
                            if name != layer) or "none"
         nearest = result["nearest"]
-        if nearest and nearest[0] <= WINDOW * dbu:
+        if within_window(nearest, dbu):
             foreign = f"{nearest[0] / dbu:.3f} | {nearest[1]}"
         else:
             foreign = "none | none"
+        adjacent_cells = ""
+        for name in adjacent:
+            closest = result["adjacent"][name]
+            adjacent_cells += f" {closest[0] / dbu:.3f} ({closest[1]}) |" if within_window(closest, dbu) else " none |"
+            crowded |= closest is not None and closest[0] < clearance
         lines.append(f"| {result['net']} | {result['total'] / dbu:.2f} | {others} | {percent(result['left'])} | "
-                     f"{percent(result['right'])} | {foreign} |")
+                     f"{percent(result['right'])} | {foreign} |{adjacent_cells}")
         shares += [(result[side], result["net"], side) for side in ("left", "right") if result[side] is not None]
 
     worst = min(shares, default=None)
-    passed = all(not result["missing"] and result["left"] == 1 and result["right"] == 1 for result in results)
+    passed = not crowded and all(not result["missing"] and result["left"] == 1 and result["right"] == 1
+                                 for result in results)
     lines += ["",
               f"Shield net {args.shield} on {layer}, gap at most {args.spacing:.3f} um edge to edge with "
               f"{TOLERANCE * 1000:.0f} nm tolerance. Foreign wires are searched within {WINDOW:.0f} um.",
               "Left and right read as below and above for a horizontal segment. Foreign shapes are other nets' "
               "wires, special wires and via metal. Block obstructions, block pins and instance shapes are not counted.",
+              f"Nearest on {' and '.join(adjacent)} is the least distance in plan view from a foreign shape on that "
+              f"layer to the line's {layer}, and 0 where they cross or overlap. It must be at least "
+              f"{args.spacing:.3f} um with the same tolerance. Shapes of the shield net do not count there either.",
               "",
               f"Worst coverage: {percent(worst[0])} % ({worst[1]}, {worst[2]})" if worst else "Worst coverage: none",
               f"Result: {'PASS' if passed else 'FAIL'}"]
@@ -214,28 +237,31 @@ def main():
     parser.add_argument("--shield", default="VSS")
     parser.add_argument("--layer", default="Metal4")
     parser.add_argument("--spacing", type=float, default=1.0)
+    parser.add_argument("--adjacent", default="Metal3,Metal5")
     parser.add_argument("--report")
     args = parser.parse_args()
     if args.def_file and not args.lef:
         fail("--def needs at least one --lef")
 
     block = open_block(args)
-    if not block.getTech().findLayer(args.layer):
-        fail(f"unknown layer {args.layer}")
+    adjacent = args.adjacent.split(",")
+    for name in [args.layer] + adjacent:
+        if not block.getTech().findLayer(name):
+            fail(f"unknown layer {name}" if name else f"empty layer name in --adjacent {args.adjacent}")
     shield = find_net(block, args.shield)
     if not shield:
         fail(f"unknown shield net {args.shield}")
 
     dbu = block.getDbUnitsPerMicron()
     limit = round((args.spacing + TOLERANCE) * dbu)
-    layer_nets = {}
+    shapes_by_layer = {name: {} for name in [args.layer] + adjacent}
     for net in block.getNets():
-        rects = [rect for layer_name, rect, _ in net_shapes(net) if layer_name == args.layer]
-        if rects:
-            layer_nets[net.getId()] = (net.getName(), rects)
-    results = [check(block, name, args.layer, layer_nets, shield.getId(), limit) for name in args.net]
+        for layer_name, rect, _ in net_shapes(net):
+            if layer_name in shapes_by_layer:
+                shapes_by_layer[layer_name].setdefault(net.getId(), (net.getName(), []))[1].append(rect)
+    results = [check(block, name, args.layer, adjacent, shapes_by_layer, shield.getId(), limit) for name in args.net]
 
-    text, passed = report(results, args, dbu)
+    text, passed = report(results, args, adjacent, dbu)
     print(text, end="")
     if args.report:
         with open(args.report, "w") as file:

@@ -542,7 +542,7 @@ The sixth table holds the findings of the issue that resized the driver on the k
      - Open. The row stays listed with its value; a search that moves a width with the length is the way to try next.
      - * ``fitswing:spec:rx_offset`` and ``fitswing:faults:rxen_trip_high``
 
-The seventh table holds the findings of the routed block's issue: what the flow, signoff's routed check and the first floorplans showed while the block was built.
+The seventh table holds the findings of the routed block's issue: what the flow, signoff's routed check and the first floorplans showed while the block was built (rows 57 to 62), a probe with the placer free (rows 63 and 64), and a review of the built block that worked each case on its database, GDS, extraction and link bench at ss, -40 C and ff, 125 C (rows 65 to 69).
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -589,3 +589,45 @@ The seventh table holds the findings of the routed block's issue: what the flow,
      - low
      - The core is 10 um taller, for 1007.39 um.
      - * the shield check's Metal4 length in ``build/block/shields.md``
+   * - 63
+     - **A stripe's via stack shorts the DDCD when the placer puts it under the grid.**
+       In a probe of the block with the placer free, a VDD TopMetal1 stripe crossed driver_0, and the Metal2 pad of its stack on the middle rail shorted GP to VDD (the routed check's LVS). The DDCD crosses its middle rail with GN, GP and X on Metal2.
+     - high
+     - ``keepout.tcl`` removes the supply vias and pads of every stack inside a fitswing_ddcd cell once placement is final. The lanes of the block also sit clear of the stripes.
+     - * ``make block_free`` and ``signoff run signoff/fitswing.toml -D block=block_free --only routed``, outside CI
+   * - 64
+     - **The router dropped a Via1 0.03 um from a cell's own Via1.**
+       In the same probe, V1.b failed where the router reached a driver pin, because the LEF held the cells' metal but none of their cuts.
+     - high
+     - Every Via1 cut of a cell goes in its LEF's OBS.
+     - * the ``[lef]`` unit cases, and the probe of row 63
+   * - 65
+     - **A full-swing net crossed under a line at the receiver.**
+       The channel's obstructions ended at the receiver row, and rx_n[0] ran on Metal3 across line[0]'s Metal4, 0.11 um from the line's Metal2 pad. The shield check looked only at Metal4 and passed.
+     - medium
+     - Metal3 and Metal5 are obstructed from shield to shield over the whole length of the shields, and the shield check fails on a foreign Metal3 or Metal5 shape within 1 um of the line in plan view. The nearest is now 1.105 um (en).
+     - * ``tests/block/test_shield_check.py`` (crossing, 0.98 um and 1.02 um cases) and ``make block``
+   * - 66
+     - **The floorplan's timing repair could swap a receiver's A and EN.**
+       With a 0.8 ns clock on a copy, it swapped pins on two instances before anything in the lanes was dont_touch, receiver_0's A and EN among them, and the count of instances still passed.
+     - medium
+     - The lanes are dont_touch from the start of the floorplan, with their supplies connected first, and the cell check compares each line's pins with the RTL's.
+     - * ``tests/block/test_count_cells.py`` (swapped pins, a second load)
+   * - 67
+     - **The lane timing left out the corner where a DDCD is slowest.**
+       At 1.08 V, -40 C the setup slack is 7.402 ns against 8.015 ns at 125 C, and receiver_0's late arc is 1.398 ns against 0.765 ns.
+     - low
+     - A slow_cold corner with our -40 C views and the kit's slow view.
+     - * ``blocks/link/timing.tcl``
+   * - 68
+     - **The lane timing passed with its derates or the line's parasitics gone.**
+       With every derate removed from the SDC it still passed and printed the derates, and with both lines removed from the SPEF the fast hold slack read 0.258 ns without a word.
+     - low
+     - Both are read back, and a derate weaker than its bound or a line without parasitics fails.
+     - * ``tests/block/test_timing.py`` (a lost derate, 2.009, 0.521, a line missing from the SPEF)
+   * - 69
+     - **A late derate of 2.0 falls 1.3 ps short of its own bound.**
+       The lane test's worst ratio is 4.9063 / 2.4525 = 2.0005.
+     - low
+     - 2.01.
+     - * ``blocks/link/constraint.sdc`` and the read-back of row 68

@@ -263,6 +263,37 @@ MACRO fitswing_ddcd_4
       RECT 6.7 4.94 6.9 6.26 ;
       RECT 6.655 4.895 6.945 5.185 ;
       RECT 5.46 2.875 5.615 3.12 ;
+    LAYER Via1 ;
+      RECT 0.925 1.605 1.115 1.795 ;
+      RECT 2.105 2.585 2.295 2.775 ;
+      RECT 2.745 0.585 2.935 0.775 ;
+      RECT 0.925 5.765 1.115 5.955 ;
+      RECT 9.485 1.705 9.675 1.895 ;
+      RECT 8.865 5.665 9.055 5.855 ;
+      RECT 6.685 4.285 6.875 4.475 ;
+      RECT 7.165 6.685 7.355 6.875 ;
+      RECT 2.605 1.145 2.795 1.335 ;
+      RECT 5.265 0.925 5.455 1.115 ;
+      RECT 5.665 2.925 5.855 3.115 ;
+      RECT 7.285 1.405 7.475 1.595 ;
+      RECT 2.105 6.785 2.295 6.975 ;
+      RECT 2.105 5.105 2.295 5.295 ;
+      RECT 3.965 5.565 4.155 5.755 ;
+      RECT 6.705 6.105 6.895 6.295 ;
+      RECT 6.705 4.945 6.895 5.135 ;
+      RECT 4.805 1.605 4.995 1.795 ;
+      RECT 5.605 5.645 5.795 5.835 ;
+      RECT 1.645 5.625 1.835 5.815 ;
+      RECT 0.365 0.605 0.555 0.795 ;
+      RECT 1.365 0.605 1.555 0.795 ;
+      RECT 0.345 6.345 0.535 6.535 ;
+      RECT 1.365 6.345 1.555 6.535 ;
+      RECT 2.565 6.225 2.755 6.415 ;
+      RECT 8.285 5.205 8.475 5.395 ;
+      RECT 9.345 6.125 9.535 6.315 ;
+      RECT 10.025 2.965 10.215 3.155 ;
+      RECT 9.025 2.165 9.215 2.355 ;
+      RECT 5.725 2.205 5.915 2.395 ;
   END
 END fitswing_ddcd_4
 

@@ -87,6 +87,10 @@ MACRO fitswing_rxen_1
       RECT 1.675 2.415 1.965 2.705 ;
       RECT 1.72 1.44 2.52 1.64 ;
       RECT 2.275 1.395 2.565 1.685 ;
+    LAYER Via1 ;
+      RECT 1.725 0.585 1.915 0.775 ;
+      RECT 1.725 2.465 1.915 2.655 ;
+      RECT 2.325 1.445 2.515 1.635 ;
   END
 END fitswing_rxen_1
 

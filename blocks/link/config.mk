@@ -22,9 +22,11 @@ export DONT_USE_CELLS += fitswing_ddcd_4 fitswing_rxen_1
 export DIE_AREA = 0 0 75 1060
 export CORE_AREA = 10 10 65 1050
 export IO_CONSTRAINTS = $(BLOCK_DIR)/io.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/protect.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/lanes.tcl
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/lines.tcl
+export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/keepout.tcl
 export POST_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/lines_wired.tcl
 export PLACE_DENSITY = 0.30
 

@@ -10,7 +10,7 @@ set_output_delay 2.0 -clock clk [get_ports {q[*]}]
 # two times short and the early view the fastest edge up to two times long, so both are derated here.
 set lane_cells [get_cells {driver_* receiver_*}]
 set lane_nets [get_nets {line[*]}]
-set_timing_derate -late 2.0 -cell_delay $lane_cells
-set_timing_derate -late 2.0 -net_delay $lane_nets
+set_timing_derate -late 2.01 -cell_delay $lane_cells
+set_timing_derate -late 2.01 -net_delay $lane_nets
 set_timing_derate -early 0.52 -cell_delay $lane_cells
 set_timing_derate -early 0.52 -net_delay $lane_nets

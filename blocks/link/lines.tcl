@@ -23,9 +23,6 @@ foreach lane [lane_list] {
   lassign $lane index driver receiver
   set net [$block findNet [line_net $index]]
   if { $net == "NULL" } { error "lane $index: no net [line_net $index]" }
-  $net setDoNotTouch true
-  [$block findInst $driver] setDoNotTouch true
-  [$block findInst $receiver] setDoNotTouch true
 
   set x [line_x $index]
   set y0 [line_start_y]
@@ -35,9 +32,9 @@ foreach lane [lane_list] {
   # Special wiring until the detailed router is done, so that neither router moves it or routes the net again
   $net setSpecial
   set swire [odb::dbSWire_create $net ROUTED]
-  set half [expr { $::line_width / 2 }]
-  odb::dbSBox_create $swire [layer Metal4] [um [expr { $x - $half }]] [um [expr { $y0 - $half }]] \
-    [um [expr { $x + $half }]] [um [expr { $y1 + $half }]] NONE
+  set line_half [expr { $::line_width / 2 }]
+  odb::dbSBox_create $swire [layer Metal4] [um [expr { $x - $line_half }]] [um [expr { $y0 - $line_half }]] \
+    [um [expr { $x + $line_half }]] [um [expr { $y1 + $line_half }]] NONE
   foreach via [driver_end_vias] {
     odb::dbSBox_create $swire [tech_via $via] [um $x] [um $y0] NONE
   }
@@ -49,9 +46,10 @@ foreach lane [lane_list] {
   set shield [odb::dbSWire_create $vss ROUTED]
   set shield_y0 [expr { $y0 - 1.0 }]
   set shield_y1 [expr { $y1 + 1.0 }]
+  set half [expr { $::shield_width / 2 }]
+  set span [expr { $::shield_offset + $half }]
   foreach side {-1 1} {
     set shield_x [expr { $x + $side * $::shield_offset }]
-    set half [expr { $::shield_width / 2 }]
     odb::dbSBox_create $shield [layer Metal4] [um [expr { $shield_x - $half }]] [um $shield_y0] \
       [um [expr { $shield_x + $half }]] [um $shield_y1] STRIPE
 
@@ -68,5 +66,11 @@ foreach lane [lane_list] {
     set gap_x1 [expr { $shield_x - $side * ($half + 0.21) }]
     odb::dbObstruction_create $block [layer Metal4] [um [expr { min($gap_x0, $gap_x1) }]] [um $shield_y0] \
       [um [expr { max($gap_x0, $gap_x1) }]] [um $shield_y1]
+  }
+
+  # No other wire above or below the line, from shield to shield, over its whole length and both cells
+  foreach layer_name {Metal3 Metal5} {
+    odb::dbObstruction_create $block [layer $layer_name] [um [expr { $x - $span }]] [um $shield_y0] \
+      [um [expr { $x + $span }]] [um $shield_y1]
   }
 }

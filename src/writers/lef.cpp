@@ -154,8 +154,12 @@ std::string lef_macro(const CellView& view, const Technology& tech) {
     }
 
     // OBSTRUCTIONS
+    // Every Via1 cut goes in, pins' too, because a router that cannot see them drops its own Via1 closer
+    // than V1.b to them when it reaches a pin.
     auto obstructions =
         metal_lines(view.layout, metals, [&port_names](const std::string& net) { return port_names.count(net) == 0; });
+    auto cuts = metal_lines(view.layout, {{tech.layers.via1, "Via1"}}, [](const std::string&) { return true; });
+    obstructions.insert(obstructions.end(), cuts.begin(), cuts.end());
     if (!obstructions.empty()) {
         text += "  OBS\n";
         append_groups(text, obstructions, "    ");

@@ -12,8 +12,10 @@ import count_cells  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases", "block_count")
 
 
-def run(*netlists):
+def run(*netlists, nets=("line[0]", "line[1]")):
     arguments = [os.path.join(CASES, "rtl.v")] + [os.path.join(CASES, name) for name in netlists]
+    for net in nets:
+        arguments += ["--net", net]
     with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
         code = count_cells.main(arguments)
     return code, out.getvalue() + err.getvalue()
@@ -46,6 +48,27 @@ class Counts(unittest.TestCase):
         code, text = run("commented_out.v")
         self.assertEqual(code, 1)
         self.assertIn("fitswing_rxen_1: 2 in the RTL, 1 here", text)
+
+
+class Lines(unittest.TestCase):
+    def test_swapped_receiver_pins_fail(self):
+        code, text = run("swapped_pins.v")
+        self.assertEqual(code, 1)
+        self.assertIn("line[0]: driver_0/X receiver_0/A in the RTL, driver_0/X receiver_0/EN here", text)
+
+    def test_swapped_pins_pass_without_the_net(self):
+        self.assertEqual(run("swapped_pins.v", nets=("line[1]",))[0], 0)
+
+    def test_another_load_on_a_line_fails(self):
+        code, text = run("extra_load.v")
+        self.assertEqual(code, 1)
+        self.assertIn("driver_1/X probe/A receiver_1/A here", text)
+
+    def test_escaped_names_are_the_same_nets(self):
+        self.assertEqual(run("escaped_names.v")[0], 0)
+
+    def test_net_that_joins_no_pins_in_the_rtl_fails(self):
+        self.assertEqual(run("same.v", nets=("line[7]",))[0], 2)
 
 
 class Inputs(unittest.TestCase):

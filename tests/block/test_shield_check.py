@@ -29,7 +29,8 @@ def row(output, net):
     for line in output.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if cells[0] == net:
-            return dict(zip(("net", "length", "others", "left", "right", "nearest", "foreign"), cells))
+            return dict(zip(("net", "length", "others", "left", "right", "nearest", "foreign", "metal3", "metal5"),
+                            cells))
     raise AssertionError(f"no row for {net} in:\n{output}")
 
 
@@ -118,8 +119,62 @@ class Coverage(unittest.TestCase):
             code, output, _ = run_case("gap_left", extra=("--report", str(path)))
             self.assertEqual(code, 1, output)
             text = path.read_text()
-        self.assertIn("| line | 5.20 | Metal3 2.20 | 91.92 | 100.00 | none | none |", text)
+        self.assertIn("| line | 5.20 | Metal3 2.20 | 91.92 | 100.00 | none | none | none | none |", text)
         self.assertTrue(output.endswith(text))
+
+
+class Adjacent(unittest.TestCase):
+    def test_metal3_crossing_under_fails(self):
+        code, output, _ = run_case("cross_metal3")
+        self.assertEqual(code, 1, output)
+        line = row(output, "line")
+        self.assertEqual((line["left"], line["right"]), ("100.00", "100.00"))
+        self.assertEqual((line["metal3"], line["metal5"]), ("0.000 (rx)", "none"))
+        self.assertIn("Result: FAIL", output)
+
+    def test_metal5_crossing_over_fails(self):
+        code, output, _ = run_case("cross_metal5")
+        self.assertEqual(code, 1, output)
+        line = row(output, "line")
+        self.assertEqual((line["metal3"], line["metal5"]), ("none", "0.000 (rx)"))
+
+    def test_metal3_at_1p02_passes(self):
+        code, output, _ = run_case("metal3_1p02")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(row(output, "line")["metal3"], "1.020 (rx)")
+
+    def test_metal3_at_0p98_fails(self):
+        code, output, _ = run_case("metal3_0p98")
+        self.assertEqual(code, 1, output)
+        self.assertEqual(row(output, "line")["metal3"], "0.980 (rx)")
+
+    def test_tolerance_on_adjacent_spacing(self):
+        inside = run_case("metal3_1p02", extra=("--spacing", "1.024"))
+        past = run_case("metal3_1p02", extra=("--spacing", "1.026"))
+        self.assertEqual((inside[0], past[0]), (0, 1), inside[1] + past[1])
+
+    def test_shield_net_under_line_passes(self):
+        code, output, _ = run_case("vss_metal3")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(row(output, "line")["metal3"], "none")
+
+    def test_own_metal3_is_not_foreign(self):
+        code, output, _ = run_case("own_metal3")
+        self.assertEqual(code, 0, output)
+        line = row(output, "line")
+        self.assertEqual((line["others"], line["metal3"]), ("Metal3 4.20", "none"))
+
+    def test_nearest_adjacent_in_both_orders(self):
+        for case in ("metal3_near_first", "metal3_far_first"):
+            code, output, _ = run_case(case)
+            self.assertEqual(code, 0, output)
+            self.assertEqual(row(output, "line")["metal3"], "1.500 (near)", case)
+
+    def test_adjacent_option_picks_layers(self):
+        code, output, _ = run_case("cross_metal5", extra=("--adjacent", "Metal3"))
+        self.assertEqual(code, 0, output)
+        self.assertIn("| Nearest on Metal3 um (net) |", output)
+        self.assertNotIn("Nearest on Metal5", output)
 
 
 class Inputs(unittest.TestCase):
@@ -152,6 +207,12 @@ class Inputs(unittest.TestCase):
         code, _, error = run_case("full", extra=("--layer", "Metal9"))
         self.assertEqual(code, 2)
         self.assertIn("unknown layer", error)
+
+    def test_unknown_adjacent_layer_fails(self):
+        for layers in ("Metal3,Metal9", "Metal3,"):
+            code, _, error = run_case("full", extra=("--adjacent", layers))
+            self.assertEqual(code, 2, layers)
+            self.assertIn("layer", error)
 
     def test_unknown_shield_fails(self):
         code, _, error = run_case("full", extra=("--shield", "GND"))

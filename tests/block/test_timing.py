@@ -41,7 +41,7 @@ class Lanes(unittest.TestCase):
 
     def test_case_passes_with_every_lane_at_every_corner(self):
         self.assertEqual(self.code, 0)
-        self.assertEqual(len(self.slacks), 6)
+        self.assertEqual(len(self.slacks), 8)
 
     def test_setup_just_past_zero_fails_and_just_inside_passes(self):
         setup = min(setup for setup, _ in self.slacks.values())
@@ -73,6 +73,41 @@ class Lanes(unittest.TestCase):
                 self.assertGreater(slacks[(other, "slow")][0], 0)
                 self.tearDown()
                 self.setUp()
+
+
+class ReadBack(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        for name in os.listdir(CASE):
+            shutil.copy(os.path.join(CASE, name), self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def rewrite(self, name, change):
+        path = os.path.join(self.folder, name)
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.write(change(text))
+
+    def test_a_lost_derate_fails(self):
+        self.rewrite("6_final.sdc", lambda text: re.sub(r"set_timing_derate -net_delay -late .*line\[1\].*\n", "", text))
+        self.assertEqual(run(self.folder)[0], 1)
+
+    def test_late_derate_just_under_its_bound_fails(self):
+        self.rewrite("6_final.sdc", lambda text: text.replace("-late 2.0100 [get_cells {receiver_1}]",
+                                                              "-late 2.0090 [get_cells {receiver_1}]"))
+        self.assertEqual(run(self.folder)[0], 1)
+
+    def test_early_derate_just_over_its_bound_fails(self):
+        self.rewrite("6_final.sdc", lambda text: text.replace("-early 0.5200 [get_cells {driver_0}]",
+                                                              "-early 0.5210 [get_cells {driver_0}]"))
+        self.assertEqual(run(self.folder)[0], 1)
+
+    def test_a_line_without_parasitics_fails(self):
+        self.rewrite("6_final.spef", lambda text: text[:text.index("*D_NET line\\[1\\]")])
+        self.assertEqual(run(self.folder)[0], 1)
 
 
 class Inputs(unittest.TestCase):

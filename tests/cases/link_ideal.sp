@@ -164,7 +164,11 @@ tran 50p 410n 0 50p
 * The line's inner nodes differ between the pi3 line, no line and Metal4.
 let line = v(p_line)[0]
 if line < 0
-  write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(far1)
+  if line = -2
+    write link_line.raw
+  else
+    write link_line.raw v(x1) v(xline1.n1) v(xline1.n2) v(far1)
+  end
 else
   if line = 0
     write link_line.raw v(x1) v(far1)

@@ -138,8 +138,9 @@ class SameShapeAsBench(unittest.TestCase):
             by_file.setdefault(words[0], []).append(words[1:])
         self.assertEqual(by_file["link_dc.raw"], [ideal_link.VECTORS_DC[1:]])
         self.assertEqual(by_file["link_tran.raw"], [ideal_link.VECTORS_TRAN[1:], ideal_link.VECTORS_UNCOUPLED[1:]])
+        # The routed line's inner nodes come from its extraction, so its write names no vector.
         self.assertEqual(by_file["link_line.raw"],
-                         [ideal_link.line_vectors(-1), ideal_link.line_vectors(0), ideal_link.line_vectors(1000)])
+                         [[], ideal_link.line_vectors(-1), ideal_link.line_vectors(0), ideal_link.line_vectors(1000)])
 
     def test_ideal_deck_matches_the_bench(self):
         self.assertEqual(write_commands(IDEAL_DECK), write_commands(BENCH))

@@ -39,10 +39,11 @@ CellView probe_view() {
     cell.add(layers.metal2, {100, 2500, 400, 2800});
     cell.add(layers.metal1, Polygon{{{100, 2300}, {500, 2300}, {500, 2700}, {300, 2700}}}, "n2");
 
+    cell.add(layers.via1, {850, 1050, 1040, 1240}, "Y");
+
     // drawn on other layers or purposes, so in neither a PIN nor the OBS
     cell.add(layers.metal1_pin, {310, 1520, 625, 1850}, "A");
     cell.add(layers.activ, {300, 600, 1100, 1300}, "Y");
-    cell.add(layers.via1, {850, 1050, 1040, 1240}, "Y");
     cell.add(layers.gatpoly, {500, 400, 630, 3300}, "n1");
     cell.label(layers.metal1_text, "A", {400, 1700});
     return view;
@@ -101,6 +102,8 @@ MACRO fs_probe_1
       POLYGON 0.1 2.3 0.5 2.3 0.5 2.7 0.3 2.7 ;
     LAYER Metal2 ;
       RECT 0.1 2.5 0.4 2.8 ;
+    LAYER Via1 ;
+      RECT 0.85 1.05 1.04 1.24 ;
   END
 END fs_probe_1
 
@@ -148,10 +151,10 @@ TEST_CASE("pin and obstruction metal is taken by net", "[lef]") {
     CHECK(lef.find("PIN VDD") < lef.find("PIN VSS"));
     CHECK(lef.find("PIN VSS") < lef.find("OBS"));
 
-    // the pin-purpose copy of A and the diffusion, via and poly stay out
+    // the pin-purpose copy of A and the diffusion and poly stay out, and the pin's Via1 is an obstruction
     CHECK(lef.find("0.31 1.52 0.625 1.85") == lef.rfind("0.31 1.52 0.625 1.85"));
     CHECK(lef.find("RECT 0.3 0.6 1.1 1.3") == std::string::npos);
-    CHECK(lef.find("RECT 0.85 1.05") == std::string::npos);
+    CHECK(lef.find("RECT 0.85 1.05") > lef.find("OBS"));
     CHECK(lef.find("RECT 0.5 0.4") == std::string::npos);
     CHECK(lef.find("LAYER Activ") == std::string::npos);
 }
@@ -160,7 +163,9 @@ TEST_CASE("a macro without inner metal has no OBS", "[lef]") {
     CellView view = probe_view();
     auto& shapes = view.layout.shapes;
     shapes.erase(std::remove_if(shapes.begin(), shapes.end(),
-                                [](const Shape& s) { return s.net == "n1" || s.net.empty(); }),
+                                [](const Shape& s) {
+                                    return s.net == "n1" || s.net.empty() || s.layer == kit().layers.via1;
+                                }),
                  shapes.end());
     view.layout.polygons.clear();
     std::string lef = lef_macro(view, kit());

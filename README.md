@@ -31,6 +31,8 @@ A low-swing line must be routed with a VSS shield wire on Metal4 on each side at
 
 `blocks/link` carries two lanes, each `fitswing_ddcd_4` into `fitswing_rxen_1`, up a die 75 um by 1060 um, with kit flip-flops at both ends (`doc/block.md`). Each line runs 1007.39 um on minimum-width Metal4 with a VSS shield on each side at 1 um, drawn before routing and checked on the routed database. Both lanes lie inside the driver's working range (0 to 5.75 mm) and below its low-swing range (5.25 mm to 5.75 mm), so they swing nearly rail to rail. OpenRCX extracts 104.7 aF/um for the shielded line against the 166 aF/um of the Metal4 model, and `doc/routed_line.md` runs the extracted line in the link bench beside the model. Signoff's routed check passes on the block's GDS, DRC and LVS both (`make block` and `signoff run signoff/fitswing.toml --only routed` on the working tree of 2026-12-21).
 
+`fitswing_ddcd_4` crosses its middle VDD rail on Metal2, so a block that places it under a supply grid must remove the grid's via stacks inside it once placement is final (`blocks/link/keepout.tcl`, run before detailed routing). `make block_free` places and routes the same block with no fixed lanes, and the routed check passes on it too.
+
 ## Specification rows
 
 The link bench (`benches/link.sp`, post-processed by `benches/post/link.py`), the input-charge bench (`benches/input.sp`) and the receiver bench (`benches/rx.sp`) carry the specification's rows in `signoff/fitswing.limits.toml`. In the link bench the kit's `sg13g2_buf_2` drives A, its supply is counted in the link's energy, and the delays of the rows start at its input. Every row must hold at the four corners at -40, 25 and 125 C, on the pi3 line and at both ends of its range. `doc/link.md` describes the benches and the noise budget of equation 3, and `doc/sizing.md` the results at the loop's sizes. In the CI run on a clean clone of commit a9a21c6 (2026-12-20) every row holds at every condition but two: the swing at ff, 125 C on 5.25 mm is 0.7011 against 0.70, and the receiver's offset band at three sigma is 0.5799 V to 0.6206 V against 0.58 V to 0.62 V. Both stand in `signoff/pending` with their values. A draws 9.5 fF to 10.1 fF against the 12 fF of `a_cap`. The area goals are signoff `[[goal]]` entries: the receiver is 7 sites wide against its goal of 8, and the driver's 23 double sites against its goal of 10 stand in `signoff/pending` as well.
