@@ -25,7 +25,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
        Levels and the swing are written as fractions of VDD.
      - * ``benches/link.sp`` (trip point, VIL and VIH in the same run) and its cases in ``tests/post/test_link.py``, each just past its bound
        * spec rows ``low_noise_margin``, ``high_noise_margin`` and ``swing`` at every corner (the noise margins hold at the loop's sizes, and the swing row is pending as ``fitswing:spec:swing``)
-       * fault ``rxen_trip_high`` (the trip point raised 50 mV at tt must fail ``rx_offset``), pending as ``fitswing:faults:rxen_trip_high`` while that row misses without it
+       * fault ``rxen_trip_high`` (the trip point raised 50 mV at tt must fail ``rx_offset``), pending as ``plan:ci:fault_rxen_trip_high``, with --release only, while that row misses without it
        * ``plan:liberty:slow_1p08V_125C``
    * - 2
      - **The DDCD has no static level.**
@@ -412,7 +412,7 @@ The fifth table holds the third review of the plan, made after the sizing loop a
        With three stages the noise margins are 84 mV or more and VIH moves with the trip point, so a shift of 50 mV to 80 mV leaves the high noise margin above zero and the fault's row passes.
      - high
      - The fault changes the NAND2 stage, which alone sets the trip point, and names the ``rx_offset`` row, whose three-sigma band is 0.58 V to 0.62 V at tt.
-     - * fault ``rxen_trip_high`` on ``spec:rx_offset``, which raises the trip point at tt from 0.599 V to 0.649 V; pending as ``fitswing:faults:rxen_trip_high`` while the row misses by 0.9 mV without it
+     - * fault ``rxen_trip_high`` on ``spec:rx_offset``, which raises the trip point at tt from 0.599 V to 0.649 V; pending as ``plan:ci:fault_rxen_trip_high``, with --release only, while the row misses by 0.9 mV without it
    * - 41
      - **CI on two cores runs past 60 minutes.**
        Characterisation slowed 3.2 times from 8 cores to 2, and the sign-off run, mostly ngspice too, slows about as much, while the plan scaled it by 2.
@@ -540,7 +540,7 @@ The sixth table holds the findings of the issue that resized the driver on the k
        At the receiver loop's second sizes the 30 mismatch samples span 0.5799 V to 0.6206 V at three sigma, 40.7 mV against the row's 40 mV, with the trip point centred to 0.4 mV. One step of the NAND2 length to 0.15 um moves the trip point so far that its violation is 0.30 or more, and the compass search moves one knob at a time.
      - medium
      - Open. The row stays listed with its value; a search that moves a width with the length is the way to try next.
-     - * ``fitswing:spec:rx_offset`` and ``fitswing:faults:rxen_trip_high``
+     - * ``fitswing:spec:rx_offset`` and ``plan:ci:fault_rxen_trip_high``
 
 The seventh table holds the findings of the routed block's issue: what the flow, signoff's routed check and the first floorplans showed while the block was built (rows 57 to 62), a probe with the placer free (rows 63 and 64), and a review of the built block that worked each case on its database, GDS, extraction and link bench at ss, -40 C and ff, 125 C (rows 65 to 69).
 

@@ -16,7 +16,7 @@ from line_spice import Line, LineError, Spef  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "spef"
 SCRIPT = ROOT / "blocks" / "line_spice.py"
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "link" / "base"
-SHIELDED_AF_UM = 107.4  # Magic, VSS shield at 1 um ("The link bench", section "Low-swing routing rule")
+SHIELDED_AF_UM = 107.4  # Magic, VSS shield at 1 um (doc/link.md, "Low-swing routing rule")
 MODEL_AF_UM = 166.0  # m4_f_um of the link bench
 
 

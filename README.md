@@ -29,7 +29,7 @@ A low-swing line must be routed with a VSS shield wire on Metal4 on each side at
 
 ## The routed block
 
-`blocks/link` carries two lanes, each `fitswing_ddcd_4` into `fitswing_rxen_1`, up a die 75 um by 1060 um, with kit flip-flops at both ends (`doc/block.md`). Each line runs 1007.39 um on minimum-width Metal4 with a VSS shield on each side at 1 um, drawn before routing and checked on the routed database. Both lanes lie inside the driver's working range (0 to 5.75 mm) and below its low-swing range (5.25 mm to 5.75 mm), so they swing nearly rail to rail. OpenRCX extracts 104.7 aF/um for the shielded line against the 166 aF/um of the Metal4 model, and `doc/routed_line.md` runs the extracted line in the link bench beside the model. Signoff's routed check passes on the block's GDS, DRC and LVS both (`make block` and `signoff run signoff/fitswing.toml --only routed` on the working tree of 2026-12-21).
+`blocks/link` carries two lanes, each `fitswing_ddcd_4` into `fitswing_rxen_1`, up a die 75 um by 1060 um, with kit flip-flops at both ends (`doc/block.md`). Each line runs 1007.39 um on minimum-width Metal4 with a VSS shield on each side at 1 um, drawn before routing and checked on the routed database. Both lanes lie inside the driver's working range (0 to 5.75 mm) and below its low-swing range (5.25 mm to 5.75 mm), so they swing nearly rail to rail. OpenRCX extracts 104.7 aF/um for the shielded line against the 166 aF/um of the Metal4 model, and `doc/routed_line.md` runs the extracted line in the link bench beside the model. Signoff's routed check passes on the block's GDS, DRC and LVS both, in the 2-core CI run of commit 2758305.
 
 `fitswing_ddcd_4` crosses its middle VDD rail on Metal2, so a block that places it under a supply grid must remove the grid's via stacks inside it once placement is final (`blocks/link/keepout.tcl`, run before detailed routing). `make block_free` places and routes the same block with no fixed lanes, and the routed check passes on it too.
 
@@ -48,6 +48,8 @@ Two commands, from the repository's root:
 
 `make views` copies the freshly built LEF and schematics over the committed ones in `lef/` and `cells/`, and `make library` the Liberty and Verilog models into `lib/` and `verilog/`. Signoff's rebuilt check fails while they differ. The characterisation runs again only when the tool or `cells/sizes.toml` is newer than its last run.
 
+`make block` builds the block and runs its checks, and `make line` runs the link bench on its longest extracted line (`doc/routed_line.md`). `make block_free` builds the block with no fixed lanes into `build/block_free`, outside CI, for `signoff run signoff/fitswing.toml -D block=block_free --only routed`.
+
 `make size` runs the sizing loop outside CI (`doc/sizing.md`): `fitswing size fitswing_rxen_1 --write`, then `fitswing size fitswing_ddcd_4 --write` on the receiver's sizes and the receiver's loop again on the driver's levels, then `make views`, `make library` and `make ranges`, the line scan of the chosen sizes. CI runs a loop of two evaluations on one knob and one row instead (`tests/size_short.sh`).
 
 The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] --sizes cells/sizes.toml --out build` writes the layout views, and `fitswing netlist CELL` prints a schematic. `fitswing characterise [CELL ...] --netlists build/extracted --out build` writes the low-swing Liberty at four corners, its early views and the Verilog models (`doc/characterisation.md`). `fitswing sim DECK --corner CORNER --netlist FILE --post CMD` runs a bench through the tool's ngspice runner, one thread a run in a pool of workers, and prints its figures. `fitswing extract CELL` extracts a cell with the sizing loop's Magic script (`src/sizing/extract.tcl`), and `fitswing size CELL` sizes it on the grid of `cells/grid.toml` against the link and input rows of `signoff/fitswing.limits.toml`. A run whose log reports an abort, a too-small time step or an error, or that lacks its `complete = 1` figure, is an error. Each subcommand takes `--help`. Only the kit `ihp-sg13g2` is known, and an unknown kit, a missing or garbled sizes file, sizes grid or limits file, or a count of zero evaluations stops the tool with a message before it writes anything.
@@ -56,7 +58,7 @@ The tool itself: `fitswing cells` lists the library, `fitswing build [CELL ...] 
 
 `lib/fitswing_ls_CORNER.lib` holds the late views of both cells at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, the corner where a DDCD is slowest. `lib/fitswing_ls_CORNER_early.lib` holds the early views for `read_liberty -min`. Delays are taken at 50 % of VDD and slews between 45 % and 55 % of VDD, stated as 20 % to 80 % equivalents. Every cell is `dont_use`, so a design instantiates them by name. `max_capacitance` on X is 1.0045 pF, the long end of the working range, and `max_transition` on the receiver's A is 40 ns.
 
-On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's first bit after idle from A at ss, but 33.5 % short at tt and 50 % short at ff. After idle the driver's overdrive ends within about 1.5 ns and X settles about 70 mV past the trip point, so the far end crosses it slowly, which a bare-load table cannot hold. The early views do not bound the line's fastest edge either (40 % to 90 % slow), because a bare-load table cannot hold the line's state after a single bit. A setup check across a low-swing lane therefore needs a late derate of at least 2.0, and a hold check an early derate of at most 0.52, on the lane's cells and wire. `doc/characterisation.md` has the table (a ctest run of 2026-12-20 on the tree of commit a9a21c6) and the checks that signoff's arcs check cannot make for these cells.
+On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's first bit after idle from A at ss, but 33.5 % short at tt and 50 % short at ff. After idle the driver's overdrive ends within about 1.5 ns and X settles about 70 mV past the trip point, so the far end crosses it slowly, which a bare-load table cannot hold. The early views do not bound the line's fastest edge either (40 % to 90 % slow), because a bare-load table cannot hold the line's state after a single bit. A setup check across a low-swing lane therefore needs a late derate of at least 2.0005, and a hold check an early derate of at most 0.52, on the lane's cells and wire, and `blocks/link` takes 2.01 and 0.52. `doc/characterisation.md` has the table (a ctest run of 2026-12-20 on the tree of commit a9a21c6) and the checks that signoff's arcs check cannot make for these cells.
 
 ## What the project needs
 
@@ -71,16 +73,16 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit a9a21c6 on 2026-12-20, with the two cores to itself, and of `.ci/run` on 8 cores on a clean clone of the commit after it (9a8a21f, which changed only documents, comments and the text of pending rows). Both ended `SIGNOFF OPEN` with every open item on the pending list.
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit 2758305 on 2026-12-21, with the two cores to itself. It ended `SIGNOFF OPEN` with every open item on the pending list.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| Debian packages (already present) | 5 s | 4 s |
-| make: the tool, the cells, `signoff extract` and the characterisation (7 run-up decks and 204 table decks) | 238 s | 614 s |
-| make check: ctest, 157 tests | 157 s | 526 s |
-| make check: signoff run, of which spec rows 221 s and faults 769 s on 8 cores, 874 s and 1036 s on 2 (the trip-point fault reruns the 30 samples of its row, and the M2 fault builds the `fitswing` target and reruns 27 link runs) | 996 s | 1916 s |
-| total | 1396 s | 3060 s |
+| step | 2 cores |
+|---|---|
+| Debian packages (already present) | 5 s |
+| make: the tool, the cells, `signoff extract` and the characterisation of 7 run-up decks and 204 table decks (777 s), the block's flow and checks (90 s) and the link bench on the routed line (32 s) | 896 s |
+| make check: ctest, 158 tests | 508 s |
+| make check: signoff run, of which spec rows 918 s, faults 1199 s and the routed check 140 s (some checks run side by side) | 2125 s |
+| total | 3534 s |
 
-The fault `ddcd_without_caps` is planted only with `signoff run --release`. Its 27 link runs, about 30 s of one core each, would add about 7 minutes to the 2-core run and leave less than two minutes of the hour for the routed block (`plan:ci:fault_ddcd_without_caps`).
+That left about one minute of the hour, so two faults now run only with `signoff run --release`. `ddcd_without_caps` would add 27 link runs, about 7 minutes (`plan:ci:fault_ddcd_without_caps`). `rxen_trip_high` can catch nothing while its row misses on the clean copy, and its 30 samples took about two minutes (`plan:ci:fault_rxen_trip_high`). The copy of the M2 fault builds its tool at -O1 without debug information, which halves that build.
 
 A link run takes about 25 s of one core at tt on the pi3 line (1.7 s of DC sweep and 21.6 s of transient in a `fitswing sim` run of 2026-12-20). Its DC sweep steps 2 mV, because the sweep solves the whole deck at each step, and the crosstalk copy runs only where a line is coupled to its neighbours, which under the routing rule it is not.

@@ -41,7 +41,7 @@ The shield check takes a side as covered where a VSS shape lies parallel on Meta
 
 ## Figures
 
-From `make block` on the working tree of 2026-12-21 (OR_SEED 1).
+From `make` in the 2-core CI run of commit 2758305 on 2026-12-21 (OR_SEED 1). The flow is deterministic, and `make block` on the working tree gave the same figures.
 
 | figure | value |
 |---|---|
@@ -79,7 +79,12 @@ OpenSTA reads the kit's Liberty and ours at typ, slow (125 C), slow_cold and fas
 
 ## Run time
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| ORFS flow and the three checks (`make block`) | RUNTIME8 | RUNTIME2 |
-| signoff's routed check | ROUTED8 | ROUTED2 |
+In the 2-core CI run of commit 2758305, with `taskset -c 0,1`:
+
+| step | 2 cores |
+|---|---|
+| ORFS flow, from synthesis to the final GDS (the sum of its steps) | 28 s |
+| `make block`, the flow and its three checks | 90 s |
+| `make line`, two link runs at once | 32 s |
+| signoff's routed check, DRC and LVS of the block | 140 s |
+| the fault `shield_short`, its copy's flow and the shield check | 94 s |

@@ -8,7 +8,7 @@ The link bench takes the subcircuit as the line kind `line_um = -2`, given to `f
 
 ## Lines
 
-Both lanes of the current `make block`:
+Both lanes, from `make` in the 2-core CI run of commit 2758305 on 2026-12-21, which also wrote the table of the next section:
 
 | line | wire (um) | Metal4 (um) | C (fF) | of it coupling (fF) | R near to far (ohm) | C per um of Metal4 (aF/um) |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,7 @@ The routed line has 104.7 aF/um of Metal4, 2.5 % under the 107.4 aF/um that Magi
 
 The model is therefore pessimistic for a shielded line by about a third in capacitance and a seventh in resistance.
 
-## Misses
-
-- The extracted capacitance per um of Metal4 is not within 20 % of 0.166 fF/um (-36.9 %). The test compares it with 107.4 aF/um instead, within 20 %, and states the gap and its cause.
+The extracted capacitance per um of Metal4 is therefore not within 20 % of the model's 0.166 fF/um (-36.9 %). `tests/block/test_line_spice.py` compares it with the shielded 107.4 aF/um instead, within 20 %, and prints the gap to the model.
 
 ## Use and hazards
 
