@@ -73,16 +73,16 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit 2758305 on 2026-12-21, with the two cores to itself. It ended `SIGNOFF OPEN` with every open item on the pending list.
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit 14a36bd on 2026-12-21, with the two cores to itself. It ended `SIGNOFF OPEN` with every open item on the pending list.
 
 | step | 2 cores |
 |---|---|
 | Debian packages (already present) | 5 s |
-| make: the tool, the cells, `signoff extract` and the characterisation of 7 run-up decks and 204 table decks (777 s), the block's flow and checks (90 s) and the link bench on the routed line (32 s) | 896 s |
-| make check: ctest, 158 tests | 508 s |
-| make check: signoff run, of which spec rows 918 s, faults 1199 s and the routed check 140 s (some checks run side by side) | 2125 s |
-| total | 3534 s |
+| make: the tool, the cells, `signoff extract` and the characterisation of 7 run-up decks and 204 table decks (762 s), the block's flow and checks (99 s) and the link bench on the routed line (36 s) | 899 s |
+| make check: ctest, 158 tests | 469 s |
+| make check: signoff run, of which spec rows 745 s, faults 786 s and the routed check 125 s (some checks run side by side) | 2004 s |
+| total | 2908 s |
 
-That left about one minute of the hour, so two faults now run only with `signoff run --release`. `ddcd_without_caps` would add 27 link runs, about 7 minutes (`plan:ci:fault_ddcd_without_caps`). `rxen_trip_high` can catch nothing while its row misses on the clean copy, and its 30 samples took about two minutes (`plan:ci:fault_rxen_trip_high`). The copy of the M2 fault builds its tool at -O1 without debug information, which halves that build.
+Two faults run only with `signoff run --release`. `ddcd_without_caps` would add 27 link runs, about 7 minutes (`plan:ci:fault_ddcd_without_caps`). `rxen_trip_high` can catch nothing while its row misses on the clean copy, and its 30 samples took about two minutes (`plan:ci:fault_rxen_trip_high`). The copy of the M2 fault builds its tool at -O1 without debug information, 74 s against 206 s at RelWithDebInfo in the run of 2758305, which took 3534 s in all with both changes still out.
 
 A link run takes about 25 s of one core at tt on the pi3 line (1.7 s of DC sweep and 21.6 s of transient in a `fitswing sim` run of 2026-12-20). Its DC sweep steps 2 mV, because the sweep solves the whole deck at each step, and the crosstalk copy runs only where a line is coupled to its neighbours, which under the routing rule it is not.

@@ -41,7 +41,7 @@ The shield check takes a side as covered where a VSS shape lies parallel on Meta
 
 ## Figures
 
-From `make` in the 2-core CI run of commit 2758305 on 2026-12-21 (OR_SEED 1). The flow is deterministic, and `make block` on the working tree gave the same figures.
+From `make` in the 2-core CI run of commit 2758305 on 2026-12-21 (OR_SEED 1). `make block` on the working tree gave the same figures.
 
 | figure | value |
 |---|---|
@@ -79,12 +79,12 @@ OpenSTA reads the kit's Liberty and ours at typ, slow (125 C), slow_cold and fas
 
 ## Run time
 
-In the 2-core CI run of commit 2758305, with `taskset -c 0,1`:
+In the 2-core CI run of commit 14a36bd, with `taskset -c 0,1`:
 
 | step | 2 cores |
 |---|---|
-| ORFS flow, from synthesis to the final GDS (the sum of its steps) | 28 s |
-| `make block`, the flow and its three checks | 90 s |
-| `make line`, two link runs at once | 32 s |
-| signoff's routed check, DRC and LVS of the block | 140 s |
-| the fault `shield_short`, its copy's flow and the shield check | 94 s |
+| ORFS flow, from synthesis to the final GDS (the sum of its steps) | 35 s |
+| `make block`, the flow and its three checks | 99 s |
+| `make line`, two link runs at once | 36 s |
+| signoff's routed check, DRC and LVS of the block | 125 s |
+| the fault `shield_short`, its copy's flow | 69 s |
