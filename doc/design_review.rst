@@ -138,7 +138,7 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - low
      - Points are batched per deck and the time step is kept no finer than needed.
        The measured time of each CI step is recorded at every landing.
-     - * ``plan:ci:step_times`` (until every step exists)
+     - * the CI step times in the README, with the run that made them
 
 .. list-table:: Second review: line range, noise margins, hold and the shipped Liberty
    :header-rows: 1
@@ -230,7 +230,6 @@ The second holds the second review (rows 12 to 23), after the first two cells la
      - medium
      - Every step in the budget, the levers named, each landing's step times measured.
      - * the CI step times in the README, with the run that made them
-       * ``plan:ci:step_times``
    * - 23
      - **A full-swing neighbour at minimum spacing swamps any low swing.**
        Magic's rules give about 0.23 fF/um of Metal4 coupling a side at 0.21 um against about 0.06 fF/um to ground, so a 1.2 V neighbour moves the victim by a few hundred millivolts.
@@ -419,8 +418,7 @@ The fifth table holds the third review of the plan, made after the sizing loop a
      - high
      - The whole of ``.ci/run`` is timed under ``taskset -c 0,1`` and the README gives both columns.
        The receiver's fault reruns the 30 samples of ``rx_offset`` instead of 27 link runs, and both faults build only the ``fitswing`` target.
-     - * the README's step-time table: 55 min 8 s on two cores for commit fbc6b22
-       * ``plan:ci:step_times``
+     - * the README's step-time table, 55 min 8 s on two cores for commit fbc6b22 and 48 min 28 s for 14a36bd with the block
    * - 42
      - **No measured driver meets both the input bound and the idle-bit rows.**
        Long resets hold the margins with 250 fF on A, while resets of 0.13 um with the three-stage receiver give a low noise margin of -42 mV and 9.8 ns for the first bit after idle at tt, -40 C (schematic netlists).

@@ -73,15 +73,15 @@ On the pi3 lane, OpenSTA with the late views is within 4.3 % of the link bench's
 
 ## CI
 
-`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit 14a36bd on 2026-12-21, with the two cores to itself. It ended `SIGNOFF OPEN` with every open item on the pending list.
+`.ci/run` installs the packages, runs with an empty `HOME`, calls `make` and `make check`, and fails when signoff fails. Step times of `taskset -c 0,1 .ci/run` on a clean clone of commit 14a36bd on 2026-12-21, with the two cores to itself, and of `.ci/run` on 8 cores on a clean clone of commit 87a5c3d, which changed only documents and the pending list after it. Both ended `SIGNOFF OPEN` with every open item on the pending list.
 
-| step | 2 cores |
-|---|---|
-| Debian packages (already present) | 5 s |
-| make: the tool, the cells, `signoff extract` and the characterisation of 7 run-up decks and 204 table decks (762 s), the block's flow and checks (99 s) and the link bench on the routed line (36 s) | 899 s |
-| make check: ctest, 158 tests | 469 s |
-| make check: signoff run, of which spec rows 745 s, faults 786 s and the routed check 125 s (some checks run side by side) | 2004 s |
-| total | 2908 s |
+| step | 8 cores | 2 cores |
+|---|---|---|
+| Debian packages (already present) | 3 s | 5 s |
+| make: the tool, the cells, `signoff extract` and the characterisation of 7 run-up decks and 204 table decks (178 s and 762 s), the block's flow and checks (70 s and 99 s) and the link bench on the routed line (29 s and 36 s) | 278 s | 899 s |
+| make check: ctest, 158 tests | 138 s | 469 s |
+| make check: signoff run, of which spec rows 182 s and 745 s, faults 494 s and 786 s, and the routed check 69 s and 125 s (some checks run side by side) | 681 s | 2004 s |
+| total | 1100 s | 2908 s |
 
 Two faults run only with `signoff run --release`. `ddcd_without_caps` would add 27 link runs, about 7 minutes (`plan:ci:fault_ddcd_without_caps`). `rxen_trip_high` can catch nothing while its row misses on the clean copy, and its 30 samples took about two minutes (`plan:ci:fault_rxen_trip_high`). The copy of the M2 fault builds its tool at -O1 without debug information, 74 s against 206 s at RelWithDebInfo in the run of 2758305, which took 3534 s in all with both changes still out.
 

@@ -79,12 +79,12 @@ OpenSTA reads the kit's Liberty and ours at typ, slow (125 C), slow_cold and fas
 
 ## Run time
 
-In the 2-core CI run of commit 14a36bd, with `taskset -c 0,1`:
+In the CI runs of commit 14a36bd on two cores (`taskset -c 0,1`) and of 87a5c3d on eight, which differ in documents alone:
 
-| step | 2 cores |
-|---|---|
-| ORFS flow, from synthesis to the final GDS (the sum of its steps) | 35 s |
-| `make block`, the flow and its three checks | 99 s |
-| `make line`, two link runs at once | 36 s |
-| signoff's routed check, DRC and LVS of the block | 125 s |
-| the fault `shield_short`, its copy's flow | 69 s |
+| step | 8 cores | 2 cores |
+|---|---|---|
+| ORFS flow, from synthesis to the final GDS (the sum of its steps) | 17 s | 35 s |
+| `make block`, the flow and its three checks | 70 s | 99 s |
+| `make line`, two link runs at once | 29 s | 36 s |
+| signoff's routed check, DRC and LVS of the block | 69 s | 125 s |
+| the fault `shield_short`, its copy's flow | 78 s | 69 s |
