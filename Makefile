@@ -55,20 +55,20 @@ ranges: cells
 	python3 benches/ranges.py | tee $(BUILD)/ranges.md
 
 # BLOCK
-# blocks/link through ORFS on the freshly built cells, then its own checks: the fitswing instances of the RTL
-# in both netlists, the shields of every line, and each lane's setup and hold. The flow starts afresh each
-# time a block file or the cells change, because ORFS does not track its hook scripts.
+# blocks/link through ORFS on the freshly built cells, then its own checks: the fitswing instances and line
+# pins of the RTL in both netlists, the shields of every line, and each lane's setup and hold. The flow starts
+# afresh each time a block file or the cells change, because ORFS does not track its hook scripts.
 BLOCK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/link/base
 LINE_NETS := --net 'line[0]' --net 'line[1]'
+ORFS := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk NUM_CORES=$(JOBS)
 
 block: characterise
 	$(MAKE) $(BLOCK)/done
 
 $(BLOCK)/done: $(STAMP) blocks/count_cells.py blocks/shield_check.py $(wildcard blocks/link/*)
 	rm -rf $(BLOCK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
-		NUM_CORES=$(JOBS)
+	$(ORFS) WORK_HOME=$(CURDIR)/$(BLOCK)
 	python3 blocks/count_cells.py blocks/link/link.v $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v $(LINE_NETS)
 	openroad -python -exit blocks/shield_check.py --db $(BLOCK_RESULTS)/6_final.odb $(LINE_NETS) \
 		--report $(BLOCK)/shields.md
@@ -82,9 +82,8 @@ $(BLOCK)/done: $(STAMP) blocks/count_cells.py blocks/shield_check.py $(wildcard 
 # placed anywhere under the grid, which the fixed lanes of the block never try.
 block_free: characterise
 	rm -rf $(BUILD)/block_free
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/link/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/block_free \
-		NUM_CORES=$(JOBS) POST_FLOORPLAN_TCL= POST_PDN_TCL= POST_DETAIL_ROUTE_TCL= DIE_AREA="0 0 75 200" \
-		CORE_AREA="10 10 65 190"
+	$(ORFS) WORK_HOME=$(CURDIR)/$(BUILD)/block_free POST_FLOORPLAN_TCL= POST_PDN_TCL= POST_DETAIL_ROUTE_TCL= \
+		DIE_AREA="0 0 75 200" CORE_AREA="10 10 65 190"
 
 # The link bench at tt on the longest routed line and on the Metal4 model of its length
 line: block

@@ -23,6 +23,5 @@ foreach lane [lane_list] {
 lassign [channel_box] x0 y0 x1 y1
 odb::dbBlockage_create $block [um $x0] [um $y0] [um $x1] [um $y1]
 foreach layer_name {Metal2 Metal3 Metal5} {
-  set layer [[ord::get_db_tech] findLayer $layer_name]
-  odb::dbObstruction_create $block $layer [um $x0] [um $y0] [um $x1] [um $y1]
+  odb::dbObstruction_create $block [layer $layer_name] [um $x0] [um $y0] [um $x1] [um $y1]
 }

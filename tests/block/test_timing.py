@@ -19,11 +19,7 @@ def run(folder):
     return done.returncode, {(lane, corner): (float(setup), float(hold)) for lane, corner, setup, hold in rows}
 
 
-class Lanes(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.code, cls.slacks = run(CASE)
-
+class CaseCopy(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         for name in os.listdir(CASE):
@@ -32,12 +28,21 @@ class Lanes(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def edit_sdc(self, change):
-        path = os.path.join(self.folder, "6_final.sdc")
+    def rewrite(self, name, change):
+        path = os.path.join(self.folder, name)
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(change(text))
+
+    def edit_sdc(self, change):
+        self.rewrite("6_final.sdc", change)
+
+
+class Lanes(CaseCopy):
+    @classmethod
+    def setUpClass(cls):
+        cls.code, cls.slacks = run(CASE)
 
     def test_case_passes_with_every_lane_at_every_corner(self):
         self.assertEqual(self.code, 0)
@@ -75,22 +80,7 @@ class Lanes(unittest.TestCase):
                 self.setUp()
 
 
-class ReadBack(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        for name in os.listdir(CASE):
-            shutil.copy(os.path.join(CASE, name), self.folder)
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    def rewrite(self, name, change):
-        path = os.path.join(self.folder, name)
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(change(text))
-
+class ReadBack(CaseCopy):
     def test_a_lost_derate_fails(self):
         self.rewrite("6_final.sdc", lambda text: re.sub(r"set_timing_derate -net_delay -late .*line\[1\].*\n", "", text))
         self.assertEqual(run(self.folder)[0], 1)
