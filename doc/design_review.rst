@@ -629,3 +629,21 @@ The seventh table holds the findings of the routed block's issue: what the flow,
      - low
      - 2.01.
      - * ``blocks/link/constraint.sdc`` and the read-back of row 68
+
+The eighth table holds findings on the documents alone.
+
+.. list-table:: Documents
+   :header-rows: 1
+   :widths: 4 40 7 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 70
+     - **Two statements left out the conditions that they hold under.**
+       The swing rows hold for runs of at most eight bits, and the EN arcs hold A at 0.6 of VDD.
+     - low
+     - Both stated.
+     - * no check; README, ``plan:later:keeper``, ``doc/characterisation.md``

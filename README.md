@@ -17,7 +17,7 @@ The sizes are those of `signoff run signoff/fitswing.toml` on this tree. The oth
 
 ## Line ranges and routing
 
-A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends on the line. Each drive therefore states two ranges of minimum-width Metal4 line (0.631 ohm/um, 0.166 fF/um, with 50 fF at the far end). Every functional spec row holds over the working range, and the swing rows hold too over the low-swing range. On a line shorter than the low-swing range the DDCD still works, with a near-full swing and no energy saved.
+A DDCD delivers a roughly fixed overdrive charge, so its far-end swing depends on the line. Each drive therefore states two ranges of minimum-width Metal4 line (0.631 ohm/um, 0.166 fF/um, with 50 fF at the far end). Every functional spec row holds over the working range, and the swing rows hold too over the low-swing range. The swing rows are stated for runs of at most eight equal bits, the longest in the link bench's data pattern. A line held longer drifts toward the rails, so the first edge after a long run or after idle swings wider, until the level-guard keeper holds the diode levels (`plan:later:keeper`). The first bit after idle is timed from the DC operating point by the `idle_delay` row. On a line shorter than the low-swing range the DDCD still works, with a near-full swing and no energy saved.
 
 | cell | working range | low-swing range | no lost edge | from |
 |---|---|---|---|---|

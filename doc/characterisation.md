@@ -25,6 +25,7 @@ Every cell has `dont_use : true` in every file, and every file says in its heade
 | early start | the least over the DC operating point and the return edge after one 10 ns bit sent from it (DDCD), at each of the corner's temperatures; the bit's end state is shared by every slew |
 | load | the bare index load; a receiver's pin capacitance is added by STA |
 | internal energy | VDD's energy from the ramp's start over one 10 ns bit (longer where the output crosses its far slew threshold later than 1 ns before that), less the DC power of the state before the edge until the output's 50 % crossing and of the state after it from then, less half the load's charge times VDD; `rise_power` and `fall_power` each hold the mean of a rise and a fall |
+| EN arcs | A held at 0.6 of VDD, its stated 1. With A at VDD the EN-to-Y rise is slower and the fall faster than the tables, so a timed EN path on a near-full-swing line needs its own margin |
 | leakage | all sources at the DC operating point of each state; the receiver's A at 0.4 or 0.6 of VDD |
 | pin capacitance | charge from the input's source over the input's swing, at the least slew and load, the mean of both edges |
 | solver | gear integration, `reltol=1e-5`; at 1e-3 the receiver's EN slew at 174 ps and 10 fF read 28 % high in a rerun of its deck on 2026-12-20 |
